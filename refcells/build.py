@@ -1,0 +1,40 @@
+"""Write the Magic Tcl, SPICE and xschem views of every default cell."""
+
+import argparse
+from pathlib import Path
+
+from refcells import magic
+from refcells.primitives.guard_ring import guard_ring
+from refcells.primitives.npn_array import npn_array
+
+
+def default_cells():
+    array = npn_array()
+    return [array, guard_ring(array)]
+
+
+def write(out):
+    out = Path(out)
+    for folder in ("tcl", "netlist", "xschem", "mag", "gds"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    names = []
+    for cell in default_cells():
+        (out / "tcl" / f"{cell.name}.tcl").write_text(magic.tcl(cell.layout))
+        (out / "netlist" / f"{cell.name}.spice").write_text(
+            f"* {cell.name}, written by refcells.build\n" + cell.subckt.text())
+        (out / "xschem" / f"{cell.name}.sym").write_text(cell.symbol())
+        names.append(cell.name)
+    (out / "cells.txt").write_text("\n".join(names) + "\n")
+    return names
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", nargs="?", default="build")
+    args = parser.parse_args()
+    for name in write(args.out):
+        print(name)
+
+
+if __name__ == "__main__":
+    main()

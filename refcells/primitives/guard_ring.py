@@ -1,0 +1,165 @@
+"""Guard ring: a closed tap ring around any cell, with its own port."""
+
+from refcells import tech
+from refcells.magic import Layout, Rect
+from refcells.netlist import Subckt
+from refcells.primitive import Primitive
+
+KINDS = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}
+DEFAULT_WIDTH = 600
+DEFAULT_SPACING = 1500
+CONTACT_CLEARANCE = 200
+SIDES = ["north", "south", "east", "west"]
+
+
+def nwell_growth(width):
+    need = max(tech.NWELL_OVER_NTAP, -(-(tech.NWELL_WIDTH - width) // 2))
+    return tech.snap(need + tech.GRID - 1) if need % tech.GRID else need
+
+
+def tap_stripe(layout, rect, kind="p", gaps=()):
+    """A contacted tap line up to metal 1.
+
+    `gaps` are (start, stop) spans along the line that get no contacts,
+    where another line crosses or meets this one.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"unknown tap kind {kind!r}, expected p or n")
+    diff, contact = KINDS[kind]
+    horizontal = rect.width >= rect.height
+    short = rect.height if horizontal else rect.width
+    if short < tech.LICON + 2 * tech.TAP_OVER_LICON:
+        raise ValueError(f"tap line {short} nm wide is narrower than a contacted tap")
+
+    layout.paint(diff, rect)
+    layout.paint("li", rect)
+    layout.paint("m1", rect)
+    if kind == "n":
+        layout.paint("nwell", rect.grown(nwell_growth(short)))
+
+    inset = (short - tech.LICON) // 2
+    start = (rect.x0 if horizontal else rect.y0) + inset
+    stop = (rect.x1 if horizontal else rect.y1) - inset
+    spans = [(start, stop)]
+    for gap_start, gap_stop in sorted(gaps):
+        cut_start, cut_stop = gap_start - CONTACT_CLEARANCE, gap_stop + CONTACT_CLEARANCE
+        next_spans = []
+        for low, high in spans:
+            if cut_stop <= low or cut_start >= high:
+                next_spans.append((low, high))
+                continue
+            if cut_start - low >= tech.LICON:
+                next_spans.append((low, cut_start))
+            if high - cut_stop >= tech.LICON:
+                next_spans.append((cut_stop, high))
+        spans = next_spans
+
+    across = (rect.y0 if horizontal else rect.x0) + inset
+    for low, high in spans:
+        low, high = tech.snap(low), tech.snap(high)
+        if horizontal:
+            strip = Rect(low, across, high, across + tech.LICON)
+        else:
+            strip = Rect(across, low, across + tech.LICON, high)
+        layout.paint(contact, strip)
+        layout.paint("mcon", strip)
+
+
+def ring(layout, inner, width=DEFAULT_WIDTH, kind="p"):
+    """Draw a closed tap ring whose inner edge is `inner`; return its outer edge."""
+    outer = inner.grown(width)
+    bottom = Rect(outer.x0, outer.y0, outer.x1, inner.y0)
+    top = Rect(outer.x0, inner.y1, outer.x1, outer.y1)
+    left = Rect(outer.x0, inner.y0, inner.x0, inner.y1)
+    right = Rect(inner.x1, inner.y0, outer.x1, inner.y1)
+    corners_x = [(outer.x0, inner.x0), (inner.x1, outer.x1)]
+    corners_y = [(outer.y0, inner.y0), (inner.y1, outer.y1)]
+    tap_stripe(layout, bottom, kind, gaps=corners_x)
+    tap_stripe(layout, top, kind, gaps=corners_x)
+    tap_stripe(layout, left, kind, gaps=corners_y)
+    tap_stripe(layout, right, kind, gaps=corners_y)
+    return outer
+
+
+def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACING,
+               port="SUB", name="guard_ring"):
+    """Wrap `inner` (a Primitive) in a closed tap ring.
+
+    Ports of the inner cell on metal 2 or 3 are carried straight out over
+    the ring. An inner port on metal 1 must be the ring's own net, and is
+    strapped to the ring.
+    """
+    if inner is None:
+        from refcells.primitives.npn_array import npn_array
+        inner = npn_array()
+    if kind not in KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}, expected p or n")
+    if width < tech.LICON + 2 * tech.TAP_OVER_LICON:
+        raise ValueError(f"ring width {width} nm is below a contacted tap")
+    minimum = minimum_spacing(kind)
+    if spacing < minimum:
+        raise ValueError(f"ring spacing {spacing} nm is below the {minimum} nm clearance")
+    if not tech.on_grid(width) or not tech.on_grid(spacing):
+        raise ValueError("ring width and spacing must be on the 5 nm grid")
+
+    layout = Layout(name)
+    layout.place(inner.layout, "core", 0, 0)
+    core = inner.layout.bbox()
+    inside = core.grown(spacing)
+    outside = ring(layout, inside, width, kind)
+
+    for label in sorted(inner.layout.labels, key=lambda l: l.port):
+        if not label.port:
+            continue
+        rect = label.rect
+        distances = {
+            "west": rect.x0 - core.x0, "east": core.x1 - rect.x1,
+            "south": rect.y0 - core.y0, "north": core.y1 - rect.y1,
+        }
+        side = min(SIDES, key=lambda key: (distances[key], SIDES.index(key)))
+        if label.layer == "m1":
+            if label.text != port:
+                raise ValueError(f"port {label.text} is on metal 1 and cannot cross the ring")
+            layout.paint("m1", reach(rect, side, inside, width))
+            continue
+        if label.layer not in ("m2", "m3"):
+            raise ValueError(f"port {label.text} on {label.layer} cannot cross the ring")
+        wire = reach(rect, side, outside, 500)
+        layout.paint(label.layer, wire)
+        layout.port(label.text, label.layer, end_of(wire, side))
+
+    layout.port(port, "m1", Rect(outside.x0, inside.y0, inside.x0, inside.y0 + width))
+
+    ports = layout.ports()
+    subckt = Subckt(name, ports)
+    subckt.add_child(inner.subckt)
+    subckt.instance("Xcore", inner.subckt.ports, inner.subckt.name)
+    return Primitive(name, layout, subckt, ring=outside, ring_width=width,
+                     ring_inside=inside, inner=inner, kind=kind)
+
+
+def minimum_spacing(kind):
+    """Least clearance from the wrapped cell's edge to the ring's inner edge."""
+    if kind == "p":
+        return max(tech.PTAP_TO_NWELL, tech.M1_SPACE, tech.LI_SPACE)
+    return max(tech.NWELL_SPACE, tech.M1_SPACE, tech.LI_SPACE)
+
+
+def reach(rect, side, boundary, beyond):
+    if side == "north":
+        return Rect(rect.x0, rect.y0, rect.x1, boundary.y1 + beyond)
+    if side == "south":
+        return Rect(rect.x0, boundary.y0 - beyond, rect.x1, rect.y1)
+    if side == "east":
+        return Rect(rect.x0, rect.y0, boundary.x1 + beyond, rect.y1)
+    return Rect(boundary.x0 - beyond, rect.y0, rect.x1, rect.y1)
+
+
+def end_of(wire, side, length=500):
+    if side == "north":
+        return Rect(wire.x0, wire.y1 - length, wire.x1, wire.y1)
+    if side == "south":
+        return Rect(wire.x0, wire.y0, wire.x1, wire.y0 + length)
+    if side == "east":
+        return Rect(wire.x1 - length, wire.y0, wire.x1, wire.y1)
+    return Rect(wire.x0, wire.y0, wire.x0 + length, wire.y1)

@@ -1,0 +1,71 @@
+# refcells
+
+refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives. The block is signed off over five process corners and mismatch on the extracted netlist.
+
+## Primitives
+
+| primitive | module | state |
+|---|---|---|
+| NPN array | `refcells/primitives/npn_array.py` | built; clean in drc, lvs and pex |
+| guard ring | `refcells/primitives/guard_ring.py` | built; its default instance wraps the NPN array and is clean in drc, lvs and pex |
+| PFET mirror | `refcells/primitives/pfet_mirror.py` | not built |
+| resistor string | `refcells/primitives/res_string.py` | not built |
+| trim ladder | `refcells/primitives/trim_ladder.py` | not built |
+
+The NPN array places sky130_fd_pr__npn_05v5_W1p00L1p00 units with Magic's device generator. The default pattern is 3 x 3, with Q1 in the centre and the eight units of Q2 around it, inside a ring of 16 dummy units whose emitter, base and collector are tied to the substrate. Each unit of the kit brings its own deep n-well, so the units sit on a 14.2 um pitch to keep the deep n-well spacing (dnwell.3, 6.3 um), with substrate tap lines in the gaps. Each active unit is wired by metal 2 stubs to metal 3 tracks, and the tracks meet metal 2 trunks on the east side, where the ports are.
+
+| port | layer | net |
+|---|---|---|
+| C1, B1, E1 | metal 2 | collector, base and emitter of Q1 (one unit) |
+| C2, B2, E2 | metal 2 | collector, base and emitter of Q2 (eight units) |
+| SUB | metal 1 | substrate taps and dummies |
+
+The guard ring draws a closed p+ tap ring (or an n+ tap ring in n-well, `kind="n"`) around any cell, carries the cell's metal 2 and metal 3 ports out over the ring and straps a metal 1 port of the ring's own net to the ring.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout, netlist and symbol from source into `build/`, then runs `signoff run signoff/brokaw.toml` |
+| `make test` | builds, runs pytest, then the same sign-off run; this is what `.ci/run` calls |
+| `make symbols` | copies the built xschem symbols to `xschem/cells/`, where the sign-off's rebuilt check compares them |
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows of `signoff/pending` are open, the run ends with SIGNOFF OPEN, which is not a sign-off.
+
+## Tools
+
+The machine must provide the following, on PATH or under `PDK_ROOT`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification rows and the faults |
+| Magic 8.3 | draws the layouts from the generated Tcl and writes GDS |
+| netgen, KLayout | called by `signoff` for LVS and DRC |
+| ngspice 45 | simulation |
+| xschem 3.4 | symbols and schematics |
+| sky130A under `PDK_ROOT` (default `/opt/pdk`) | the process kit |
+| Python 3.11 | the `refcells` package; numpy, scipy, matplotlib and pytest are pinned in `pyproject.toml` |
+
+`.ci/run` installs the Python packages into `.venv`, installs make from Debian's packages where it is missing, and works with an empty HOME.
+
+## CI time
+
+Measured by `.ci/run` on a clean clone with an empty HOME, limited to 2 cores with `taskset -c 0,1`, on 2026-12-25.
+
+| step | time |
+|---|---|
+| installs (venv and pinned packages) | to be filled from the run |
+| build (Tcl, netlists, symbols, Magic to GDS) | to be filled from the run |
+| pytest | to be filled from the run |
+| sign-off: drc | to be filled from the run |
+| sign-off: lvs | to be filled from the run |
+| sign-off: pex | to be filled from the run |
+| sign-off: lock, rebuilt, spec | to be filled from the run |
+| whole `.ci/run` | to be filled from the run |
+
+## Documents
+
+| document | contents |
+|---|---|
+| `doc/design_review.rst` | the findings against the design, their fixes and the runs that cover them |
+| `signoff/pending` | every row, cell and fault that is not built or not met yet |
