@@ -183,8 +183,8 @@ def tcl(layout, gds_dir="../gds"):
         lines.append(f"magic::gencell sky130::{device.device} {device.name}")
         lines.append(f"select cell {device.name}")
         lines.append("set placed [box values]")
-        lines.append(f"if {{[lindex $placed 0] != {device.x // tech.GRID} || "
-                     f"[lindex $placed 1] != {device.y // tech.GRID}}} "
+        lines.append(f"if {{[lindex $placed 0] != {device.x // tech.MAGIC_UNIT} || "
+                     f"[lindex $placed 1] != {device.y // tech.MAGIC_UNIT}}} "
                      f"{{error \"{device.name} placed at $placed\"}}")
         lines.append(f"load {name}")
 

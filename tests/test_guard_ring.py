@@ -1,6 +1,9 @@
 import pytest
 
 from refcells import tech
+from refcells.magic import Layout, Rect
+from refcells.netlist import Subckt
+from refcells.primitive import Primitive
 from refcells.primitives.guard_ring import guard_ring, minimum_spacing
 from refcells.primitives.npn_array import npn_array
 
@@ -76,13 +79,32 @@ def test_netlist_wraps_the_array():
     assert "Xcore C1 B1 E1 C2 B2 E2 SUB npn_array" in text
 
 
+def plain_cell():
+    layout = Layout("plain")
+    layout.paint("m2", Rect(0, 0, 3000, 400))
+    layout.port("A", "m2", Rect(0, 0, 400, 400))
+    return Primitive("plain", layout, Subckt("plain", ["A"]))
+
+
 def test_nwell_kind_draws_ntap_in_nwell():
-    cell = guard_ring(npn_array(), kind="n", port="SUB")
+    cell = guard_ring(plain_cell(), kind="n", port="VDD", spacing=minimum_spacing("n"))
+    assert cell.layout.ports() == ["A", "VDD"]
     assert cell.layout.layer("nsd") and cell.layout.layer("nwell")
     for tap in cell.layout.layer("nsd"):
         assert any(w.x0 <= tap.x0 - tech.NWELL_OVER_NTAP and w.x1 >= tap.x1 + tech.NWELL_OVER_NTAP
                    and w.y0 <= tap.y0 - tech.NWELL_OVER_NTAP and w.y1 >= tap.y1 + tech.NWELL_OVER_NTAP
                    for w in cell.layout.layer("nwell"))
+    for well in cell.layout.layer("nwell"):
+        assert min(well.width, well.height) >= tech.NWELL_WIDTH
+
+
+def test_nwell_ring_keeps_clear_of_deep_nwell():
+    array = npn_array()
+    spacing = minimum_spacing("n", inner=array.layout)
+    assert spacing >= tech.DNWELL_TO_NWELL - tech.NPN_DNWELL_INSET
+    with pytest.raises(ValueError, match="below the"):
+        guard_ring(array, kind="n", spacing=spacing - tech.GRID)
+    guard_ring(array, kind="n", spacing=spacing)
 
 
 @pytest.mark.parametrize("args, text", [

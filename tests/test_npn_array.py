@@ -112,3 +112,32 @@ def test_refused_device():
 def test_refused_pitch():
     with pytest.raises(ValueError, match="dnwell.3"):
         npn_array(pitch=tech.NPN_SIZE)
+
+
+def test_wiring_widths_and_pitches_keep_the_rules():
+    from refcells.primitives import npn_array as module
+    assert module.STUB_WIDTH >= tech.M2_WIDTH and module.TRUNK_WIDTH >= tech.M2_WIDTH
+    assert module.TRACK_WIDTH >= tech.M3_WIDTH
+    assert module.TRACK_PITCH - module.TRACK_WIDTH >= tech.M3_SPACE
+    assert module.TRUNK_PITCH - module.TRUNK_WIDTH >= tech.M2_SPACE
+    stubs = sorted(module.STUB_X.values())
+    assert min(b - a for a, b in zip(stubs, stubs[1:])) - module.STUB_WIDTH >= tech.M2_SPACE
+    top_track = module.TRACK_START + (len(module.SLOTS) - 1) * module.TRACK_PITCH
+    assert top_track + module.TRACK_WIDTH // 2 < PITCH - tech.NPN_SIZE
+
+
+def test_active_units_have_identical_wiring():
+    cell = npn_array()
+    shapes = {}
+    for unit in cell.units:
+        if unit["role"] == "D":
+            continue
+        box = (unit["x"], unit["y"], unit["x"] + tech.NPN_SIZE, unit["y"] + tech.NPN_SIZE)
+        inside = sorted((layer, r.x0 - box[0], r.y0 - box[1], r.x1 - box[0], r.y1 - box[1])
+                        for layer, r in cell.layout.shapes
+                        if layer in ("m1", "via1") and r.x0 >= box[0] and r.x1 <= box[2]
+                        and r.y0 >= box[1] and r.y1 <= box[3])
+        shapes[unit["name"]] = inside
+    reference = shapes["XQ1"]
+    assert reference
+    assert all(value == reference for value in shapes.values())

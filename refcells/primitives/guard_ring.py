@@ -14,7 +14,7 @@ SIDES = ["north", "south", "east", "west"]
 
 def nwell_growth(width):
     need = max(tech.NWELL_OVER_NTAP, -(-(tech.NWELL_WIDTH - width) // 2))
-    return tech.snap(need + tech.GRID - 1) if need % tech.GRID else need
+    return -(-need // tech.GRID) * tech.GRID
 
 
 def tap_stripe(layout, rect, kind="p", gaps=()):
@@ -96,7 +96,7 @@ def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACIN
         raise ValueError(f"unknown ring kind {kind!r}, expected p or n")
     if width < tech.LICON + 2 * tech.TAP_OVER_LICON:
         raise ValueError(f"ring width {width} nm is below a contacted tap")
-    minimum = minimum_spacing(kind)
+    minimum = minimum_spacing(kind, width, inner.layout)
     if spacing < minimum:
         raise ValueError(f"ring spacing {spacing} nm is below the {minimum} nm clearance")
     if not tech.on_grid(width) or not tech.on_grid(spacing):
@@ -138,11 +138,15 @@ def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACIN
                      ring_inside=inside, inner=inner, kind=kind)
 
 
-def minimum_spacing(kind):
+def minimum_spacing(kind, width=DEFAULT_WIDTH, inner=None):
     """Least clearance from the wrapped cell's edge to the ring's inner edge."""
     if kind == "p":
         return max(tech.PTAP_TO_NWELL, tech.M1_SPACE, tech.LI_SPACE)
-    return max(tech.NWELL_SPACE, tech.M1_SPACE, tech.LI_SPACE)
+    spacing = tech.NWELL_SPACE + nwell_growth(width)
+    if inner is not None and any(device.device == tech.NPN_DEVICE for device in inner.devices):
+        # the units' deep n-well sits inside the cell edge by its inset
+        spacing = max(spacing, tech.DNWELL_TO_NWELL - tech.NPN_DNWELL_INSET + nwell_growth(width))
+    return spacing
 
 
 def reach(rect, side, boundary, beyond):

@@ -92,9 +92,12 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
             instance = "XQ1" if role == "A" and single_q1 else f"{prefix[role]}{counts[role]}"
             x, y = col * pitch, row * pitch
             layout.place_kit(device, instance.lower()[1:], x, y, (tech.NPN_SIZE, tech.NPN_SIZE))
-            collector, base, emitter = NETS[role]
-            subckt.instance(instance, [collector, base, emitter, "SUB"], device)
             units.append({"role": role, "name": instance, "col": col, "row": row, "x": x, "y": y})
+
+    # active units first in the netlist
+    for unit in sorted(units, key=lambda unit: "ABD".index(unit["role"])):
+        collector, base, emitter = NETS[unit["role"]]
+        subckt.instance(unit["name"], [collector, base, emitter, "SUB"], device)
 
     # substrate taps between units, and a tap bar on the west side
     top = (nrows - 1) * pitch + tech.NPN_SIZE

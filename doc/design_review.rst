@@ -1,0 +1,266 @@
+Design review
+=============
+
+The table lists the findings raised against the plan of the Brokaw reference.
+Each row gives the failing case and its severity, the fix adopted or the reason
+there is none, the test or run that must cover the finding, and its state in
+the project. Findings 1 to 8 come from the design review of the plan, which was
+carried out by reading, hand calculation and short ngspice runs of simplified
+cores with the kit's models, without layout. Findings 9 and 10 come from a
+second review of the plan, made by reading alone with nothing simulated.
+Finding 11 was found while the NPN array was drawn, and its fix is covered by
+the sign-off run ``signoff run signoff/brokaw.toml``.
+
+Only two primitives are built so far. The NPN common-centroid array
+(``npn_array``) is a 3 x 3 array with Q1 in the centre and eight Q2 units
+around it, inside a ring of 16 dummy units. The default instance of the guard
+ring (``guard_ring``) wraps that array. Both cells are clean in the drc, lvs
+and pex checks of the sign-off run. A finding is open until its covering run
+exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 16 7 24 22 16 12
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - 1
+     - The base current of an NPN follower output unbalances the mirror.
+     - high
+     - Follower form at tt, base current 3% of the branch current at 27 C and
+       9% at -40 C. Trimmed TC up to 200 ppm/C. See
+       `Follower base current (finding 1)`_.
+     - The two-stage form with a PMOS output stage is the baseline, so no base
+       current loads the mirror.
+     - Schematic run of tc_trimmed at all five corners, and the operating-point
+       table with the base-current ratios.
+     - Open. No covering run exists yet because the hand analysis, the Brokaw
+       schematic and the trim bench are not built.
+   * - 2
+     - The spread budget has no term for PMOS mirror mismatch.
+     - high
+     - A 10/2 mirror gives a Vref sigma of 22.9 mV and trim_range_mc fails. A
+       32/4 mirror gives 64 ppm/C after trim in 40 samples. See
+       `Mirror mismatch (finding 2)`_.
+     - Mirror term in the hand analysis, mirror devices of about 128/8 um, a
+       larger LSB and a three-sigma margin inside the trim range.
+     - 40-sample schematic run of tc_trimmed_mc and trim_range_mc before
+       layout, and a hand-analysis test of the mirror term.
+     - Open. No covering run exists yet because the PFET mirror, the hand
+       analysis, the trim bench and the Monte Carlo runs are not built.
+   * - 3
+     - In the follower form, the Early effect of Q2 limits PSRR.
+     - high
+     - The NPN Early voltage follows the resistor corner (58 V at high
+       resistors). At 125 C and high resistors, Q2 alone limits PSRR at 1 kHz
+       to 45.7 dB. The cascoded probe gave 41 dB at ff and 3.6 V.
+     - The two-stage baseline holds both collectors one VSG below vdd. Its
+       probe gives 54 to 57 dB at each corner and supply. Each probe loads
+       the resistor files of its corner, because the NPN model follows them.
+     - psrr row on the schematic at every corner, at 2.7 and 3.6 V and at -40,
+       27 and 125 C.
+     - Open. No covering run exists yet because the Brokaw schematic and the
+       psrr bench are not built.
+   * - 4
+     - The start-up figure passes a cell that has no start-up and fails a good
+       one.
+     - high
+     - With the start-up NPN cut, the band is taken around the zero state and
+       the row passes. With a 1 ms ramp a good cell settles about 150 us
+       before the ramp passes 2.7 V and the row fails. See
+       `Start-up final value (finding 4)`_.
+     - Final value from the operating point of the clean cell with a nodeset,
+       failing below 1 V. Settle time floored at zero. Remaining run time
+       printed when vref does not settle.
+     - The startup_disconnected fault, and the bench test cases for a cell that
+       settles before the crossing and one that never settles.
+     - Open. No covering run exists yet because the start-up bench is not
+       built and the startup_disconnected fault is not planted.
+   * - 5
+     - The first-cut R2 of 5.2 R1 does not suit this kit.
+     - medium
+     - VBE1 is 0.75 V at 4 uA, so R2 = 5.2 R1 gives 1.335 V and +330 ppm/C.
+       Zero TC lies near 4.1 R1, at 1.21 V.
+     - The first-cut value is dropped, and ``refcells/brokaw/hand.py`` derives
+       R2 from the VBE of the kit.
+     - Hand-analysis test against ngspice at -40, 27 and 125 C.
+     - Open. No covering run exists yet because the hand analysis is not
+       built.
+   * - 6
+     - ngspice applies no temperature coefficient to res_xhigh_po.
+     - medium
+     - A 1.41 x 10 um unit reads 14.80 kOhm from -40 to 125 C, although the
+       model states about -2.5e-3/K. A budget built on the stated TC picks the
+       wrong R2 and trim target.
+     - The hand analysis uses the TC that the simulator applies and states
+       this. A second simulation with plain resistors carrying the stated TC
+       reports how far the trimmed TC would move.
+     - Hand-analysis test at three temperatures, and the datasheet section on
+       the resistor TC.
+     - Open. No covering run exists yet because the hand analysis and the
+       datasheet are not built.
+   * - 7
+     - A Tian probe cannot be inserted in the sign-off netlist.
+     - medium
+     - signoff simulates the flat extracted netlist and drops the copies of
+       cells that a deck carries, so a deck cannot break the loop and
+       loop.pm_deg cannot be measured.
+     - loop is a command bench that edits its own copy of the netlist. A test
+       checks that the copy differs from the original only at the broken net.
+     - loop bench at every corner with 0 and 10 pF on vref.
+     - Open. No covering run exists yet because the loop bench is not built.
+   * - 8
+     - The CI run count was too low.
+     - medium
+     - The spec rows need about 196 runs and the faults about 55, and each
+       ngspice start spends 4 to 6 s loading the library. The time on the
+       extracted netlist was not measured.
+     - Budget table recounted. Operating-point loops run in one deck. The first
+       sign-off run with a layout measures each bench and the README keeps the
+       table.
+     - CI time table in the README, checked at each review.
+     - Partly addressed. The README keeps a table of the CI step times
+       measured on this machine for the first two cells. The full budget for
+       about 200 spec runs and 55 fault runs is not measured yet.
+   * - 9
+     - Taking the start-up figure at the last exit from the 1% band lets a slow
+       or failed start-up pass.
+     - high
+     - A 1 us ramp whose vref returns to the band at 300 us prints about 2 us
+       instead of about 299 us. See `Start-up settling instant (finding 9)`_.
+     - settle_us is taken from the last entry into the band after which vref
+       stays inside until the end of the run. See
+       `Start-up settling instant (finding 9)`_.
+     - Test cases of the start-up bench (late return after overshoot, entry
+       then permanent drop-out, slow monotonic rise), and the
+       startup_disconnected fault.
+     - Not built yet. The rule is recorded on the open list against the
+       start-up bench.
+   * - 10
+     - The 2.8 mV trim LSB breaks the 3.5 mV step budget and leaves no room for
+       ladder mismatch.
+     - medium
+     - The LSB is about 3.7 mV at 125 C, and one sigma of segment mismatch at
+       the major carry takes the step to 4 mV. See
+       `Trim LSB and ladder mismatch (finding 10)`_.
+     - Nominal LSB of about 2.5 mV at 27 C (3.3 mV at 125 C). The hand
+       analysis carries the segment mismatch into the step budget.
+     - Hand analysis of the ladder, and the trimsweep bench at 125 C.
+     - Not built yet. The rule is recorded on the open list against the trim
+       ladder.
+   * - 11
+     - At the 8.62 um cell pitch of the plan, the NPN units break the deep
+       n-well spacing and short their collectors together.
+     - high
+     - The array cannot pass DRC, and Q1 and Q2 share a collector. See
+       `NPN array pitch (finding 11)`_.
+     - Units on a 14.2 um pitch with substrate tap lines in the gaps between
+       units.
+     - drc and lvs of npn_array and guard_ring in
+       ``signoff run signoff/brokaw.toml``.
+     - Fixed. drc, lvs and pex pass for both cells in that run.
+
+Follower base current (finding 1)
+---------------------------------
+
+The basic cell in The Brokaw Cell, section "The Brokaw Cell", takes its output
+from an NPN emitter follower on the collector of Q1. The base current of the
+follower is drawn from the mirror output and upsets the equal currents of Q1
+and Q2. At tt it is 3% of the branch current at 27 C and 9% at -40 C. At the
+low-resistor corners it reaches 21% at -40 C. After trim the TC is 68 ppm/C at
+the high-resistor corners and 179 to 200 ppm/C at the low-resistor corners,
+and the untrimmed Vref falls to 1.126 V. The same core with an ideal buffer
+gives 11.5 to 12.4 ppm/C.
+
+The follower form comes back only with a matched cancellation of its base
+current, of the kind described in section "Designing a Brokaw Cell for Low
+Supply Voltages". The change to the two-stage form leaves the compensation of
+its loop as an open design item. A MOS capacitor between c2 and vref sees
+almost no bias at 2.7 V. The schematic study therefore compares a capacitor to
+a low-impedance node of the first stage, series MOS capacitors with a biased
+midpoint, and a capacitor sized for its depletion value, and records the phase
+margin of each attempt at each corner.
+
+Mirror mismatch (finding 2)
+---------------------------
+
+The kit gives pfet_g5v0d10v5 a threshold mismatch of 12 mV um. With a 10/2
+mirror the Vref sigma is 22.9 mV and trim_range_mc fails. A 32/4 mirror still
+leaves 64 ppm/C after trim in 40 samples, because the mirror offset is not
+PTAT and the one-point trim turns part of it into slope.
+
+The hand analysis carries a mirror term, and the mirror devices are about
+128/8 um, which gives 27.6 ppm/C and a spread of +16/-13 mV in 40 samples. To
+cover the range, the LSB was raised to 2.8 mV at 27 C (3.7 mV at 125 C), and
+the range keeps a margin of three sigma. Finding 10 lowers this LSB again.
+
+Start-up final value (finding 4)
+--------------------------------
+
+With the emitter of the start-up NPN cut, the operating point of the cell is
+the zero state. A 1% band built around that point sits near 0 V, and the row
+passes. With a 1 ms ramp a good cell settles about 150 us before the ramp
+passes 2.7 V, so a signed settle time is negative and the row fails.
+
+The final value is therefore taken from an operating point of the clean cell
+with a nodeset on vref, and the bench fails when that value is below 1 V. The
+settle time is floored at zero, and the bench prints the remaining run time
+when vref does not settle. The instant from which the settle time is measured
+is set by finding 9.
+
+Start-up settling instant (finding 9)
+-------------------------------------
+
+The plan takes settle_us at the last exit of vref from the 1% band. Three
+cases show how that passes a bad start-up:
+
+* With a 1 us ramp, vref rises through the band at 2 us, leaves it at the top
+  at 3 us and returns for good at 300 us. The last exit is at 3 us, so the
+  bench prints about 2 us and passes, while the true figure is about 299 us.
+* If vref enters the band at 10 us, drops out at 20 us and never returns, the
+  bench prints about 19 us and passes. The remaining-run-time rule applies
+  only to a vref that does not enter the band at all.
+* A slow rise with no overshoot has no exit from the band, and no figure
+  is defined.
+
+The start-up bench adopts this rule. settle_us is the time of the last entry
+of vref into the 1% band after which vref stays inside until the end of the
+run, minus the instant the ramp passes 2.7 V, floored at zero. When vref is
+outside the band at the end of the run, the bench prints the remaining run
+time, which is above 100 us and fails the specification's 100 us limit.
+
+Trim LSB and ladder mismatch (finding 10)
+-----------------------------------------
+
+Because the LSB is PTAT, 2.8 mV at 27 C becomes about 3.7 mV at 125 C
+(2.8 x 398/300). That is above the 3.5 mV budget for the largest step at
+125 C, major carry included, although still under the specification's 4 mV.
+The trim_step row draws no mismatch samples. At the major carry (code 15 to
+16) the 16-LSB segment drops about 59 mV. Even when it is built from five
+1.41 x 10 um units of 1.2% each, its sigma is about 0.55%, or 0.3 mV, and a
+one-sigma error brings the step to the 4 mV limit.
+
+The trim ladder adopts a nominal LSB of about 2.5 mV at 27 C (3.3 mV at
+125 C). The range is then about -40 to +37 mV around mid-scale, which still
+covers the stated spread. The hand analysis must carry the segment mismatch
+into the step budget.
+
+NPN array pitch (finding 11)
+----------------------------
+
+The plan places the NPN units at their cell pitch of 8.62 um, which makes the
+guarded array about 50 x 50 um. Each npn_05v5 unit of the kit carries a separate
+deep n-well, 7.82 um square, and rule dnwell.3 requires 6.3 um between deep
+n-wells. Abutted units would also merge their n-well collars and join the
+collectors of Q1, Q2 and the dummies.
+
+The units are placed on a 14.2 um pitch (7.82 + 6.3 = 14.12 um, rounded up),
+and substrate tap lines run in the gaps between them. The array then measures
+about 76 x 66 um. The sign-off run reports npn_array.area_um2 = 5008.5 and
+guard_ring.area_um2 = 5670.9, which puts the array at about 5,700 um2 inside
+its guard ring.
