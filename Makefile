@@ -22,9 +22,12 @@ $(BUILD)/tcl/%.tcl $(BUILD)/netlist/%.spice $(BUILD)/xschem/%.sym: $(BUILD)/cell
 # the wrapper reads the array's .mag, so the array is drawn first
 $(BUILD)/gds/guard_ring.gds: $(BUILD)/gds/npn_array.gds
 
+# Magic stops a script at its first error but still exits 0, so the log is read too
 $(BUILD)/gds/%.gds: $(BUILD)/tcl/%.tcl $(BUILD)/netlist/%.spice $(BUILD)/xschem/%.sym
-	cd $(BUILD)/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl > $*.magic.log 2>&1 \
+	rm -f $@
+	cd $(BUILD)/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/$*.tcl < /dev/null > $*.magic.log 2>&1 \
 		|| { tail -20 $*.magic.log; exit 1; }
+	@! grep -n "^Error" $(BUILD)/mag/$*.magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(BUILD)/mag/$*.magic.log; exit 1; }
 
 # committed symbols, compared with the built ones by signoff's rebuilt check

@@ -141,3 +141,14 @@ def test_active_units_have_identical_wiring():
     reference = shapes["XQ1"]
     assert reference
     assert all(value == reference for value in shapes.values())
+
+
+def test_ratio_names_a_stock_pattern():
+    assert npn_array(pattern="1:8").subckt.text() == npn_array().subckt.text()
+    assert len(roles(npn_array(pattern="1:2"))["B"]) == 2
+
+
+def test_single_row_without_dummies_still_taps_the_substrate():
+    cell = npn_array(pattern="1:2", dummy_ring=False)
+    taps = cell.layout.layer("psd")
+    assert any(r.width > r.height for r in taps)

@@ -10,6 +10,7 @@ DEFAULT_WIDTH = 600
 DEFAULT_SPACING = 1500
 CONTACT_CLEARANCE = 200
 SIDES = ["north", "south", "east", "west"]
+PORT_LENGTH = 500
 
 
 def nwell_growth(width):
@@ -124,7 +125,7 @@ def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACIN
             continue
         if label.layer not in ("m2", "m3"):
             raise ValueError(f"port {label.text} on {label.layer} cannot cross the ring")
-        wire = reach(rect, side, outside, 500)
+        wire = reach(rect, side, outside, PORT_LENGTH)
         layout.paint(label.layer, wire)
         layout.port(label.text, label.layer, end_of(wire, side))
 
@@ -159,7 +160,7 @@ def reach(rect, side, boundary, beyond):
     return Rect(boundary.x0 - beyond, rect.y0, rect.x1, rect.y1)
 
 
-def end_of(wire, side, length=500):
+def end_of(wire, side, length=PORT_LENGTH):
     if side == "north":
         return Rect(wire.x0, wire.y1 - length, wire.x1, wire.y1)
     if side == "south":

@@ -1,18 +1,19 @@
 """Common-centroid array of npn_05v5 units with a ring of dummies.
 
 Pattern letters: A is a unit of Q1, B a unit of Q2, D a dummy. The first
-string is the top row.
+string is the top row. A ratio such as "1:8" names a stock pattern.
 """
 
 from fractions import Fraction
 
 from refcells import tech
-from refcells.magic import Layout, Rect, centered
+from refcells.magic import Layout, Rect
 from refcells.netlist import Subckt
 from refcells.primitive import Primitive
 from refcells.primitives.guard_ring import tap_stripe
 
 DEFAULT_PATTERN = ("BBB", "BAB", "BBB")
+RATIOS = {"1:8": DEFAULT_PATTERN, "1:2": ("BAB",)}
 PORTS = ["C1", "B1", "E1", "C2", "B2", "E2", "SUB"]
 NETS = {"A": ("C1", "B1", "E1"), "B": ("C2", "B2", "E2"), "D": ("SUB", "SUB", "SUB")}
 
@@ -39,7 +40,7 @@ SLOTS = ["C1", "B1", "E1", "C2", "B2", "E2"]
 
 def parse(pattern):
     if isinstance(pattern, str):
-        pattern = (pattern,)
+        pattern = RATIOS.get(pattern, (pattern,))
     rows = [str(row) for row in pattern]
     if not rows or not any(rows):
         raise ValueError("empty pattern")
@@ -102,32 +103,29 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
     # substrate taps between units, and a tap bar on the west side
     top = (nrows - 1) * pitch + tech.NPN_SIZE
     east = (ncols - 1) * pitch + tech.NPN_SIZE
-    bar_x = -gap // 2
-    west = bar_x - TAP_WIDTH // 2
-    channel_y = [row * pitch + tech.NPN_SIZE + gap // 2 for row in range(nrows - 1)]
-    column_x = [col * pitch + tech.NPN_SIZE + gap // 2 for col in range(ncols - 1)]
-    crossings_y = [(y - TAP_WIDTH // 2, y + TAP_WIDTH // 2) for y in channel_y]
-    crossings_x = [(x - TAP_WIDTH // 2, x + TAP_WIDTH // 2) for x in column_x]
-    tap_stripe(layout, Rect(west, 0, west + TAP_WIDTH, top), "p", gaps=crossings_y)
-    for y in channel_y:
+    west = -gap // 2 - TAP_WIDTH // 2
+    tap_rows = [row * pitch + tech.NPN_SIZE + gap // 2 for row in range(nrows - 1)]
+    if not tap_rows:
+        tap_rows = [-gap // 2]
+    tap_columns = [col * pitch + tech.NPN_SIZE + gap // 2 for col in range(ncols - 1)]
+    bottom = min(0, tap_rows[0] - TAP_WIDTH // 2)
+    crossings_y = [(y - TAP_WIDTH // 2, y + TAP_WIDTH // 2) for y in tap_rows]
+    crossings_x = [(x - TAP_WIDTH // 2, x + TAP_WIDTH // 2) for x in tap_columns]
+    tap_stripe(layout, Rect(west, bottom, west + TAP_WIDTH, top), "p", gaps=crossings_y)
+    for y in tap_rows:
         tap_stripe(layout, Rect(west, y - TAP_WIDTH // 2, east, y + TAP_WIDTH // 2), "p",
                    gaps=[(west, west + TAP_WIDTH)] + crossings_x)
-    for x in column_x:
-        tap_stripe(layout, Rect(x - TAP_WIDTH // 2, 0, x + TAP_WIDTH // 2, top), "p",
+    for x in tap_columns:
+        tap_stripe(layout, Rect(x - TAP_WIDTH // 2, bottom, x + TAP_WIDTH // 2, top), "p",
                    gaps=crossings_y)
 
-    # dummies: emitter, base and collector strapped to the nearest tap line
+    # dummies: emitter, base and collector strapped to the nearest tap line, the upper on a tie
     for unit in units:
         if unit["role"] != "D":
             continue
         cx = unit["x"] + tech.NPN_SIZE // 2
         cy = unit["y"] + tech.NPN_SIZE // 2
-        if not channel_y:
-            raise ValueError("a dummy in a single row has no tap line to strap to")
-        if unit["row"] < nrows - 1:
-            end = channel_y[unit["row"]]
-        else:
-            end = channel_y[unit["row"] - 1]
+        end = min(tap_rows, key=lambda y: (abs(y - cy), -y))
         low, high = sorted((cy, end))
         layout.paint("m1", Rect(cx - STRAP_WIDTH // 2, low, cx + STRAP_WIDTH // 2, high))
 
@@ -151,11 +149,10 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
             layout.via(x, y, "m1", "m2", along="x")
             layout.paint("m2", Rect(x - STUB_WIDTH // 2, y, x + STUB_WIDTH // 2, track_y))
             layout.via(x, track_y, "m2", "m3", along="y")
-            low, high = track_ends.get((net, track_y), (x, x))
-            track_ends[(net, track_y)] = (min(low, x), max(high, x))
+            track_ends[(net, track_y)] = min(track_ends.get((net, track_y), x), x)
 
     trunk_ends = {}
-    for (net, track_y), (low, _) in sorted(track_ends.items()):
+    for (net, track_y), low in sorted(track_ends.items()):
         x = trunk_x[net]
         layout.paint("m3", Rect(low - TRACK_WIDTH // 2, track_y - TRACK_WIDTH // 2,
                                 x + TRACK_WIDTH // 2, track_y + TRACK_WIDTH // 2))
@@ -179,11 +176,3 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
 def centre(box):
     return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
-
-def unit_centre(unit):
-    return (unit["x"] + tech.NPN_SIZE / 2, unit["y"] + tech.NPN_SIZE / 2)
-
-
-def centroid(units, role):
-    chosen = [unit_centre(unit) for unit in units if unit["role"] == role]
-    return (sum(c[0] for c in chosen) / len(chosen), sum(c[1] for c in chosen) / len(chosen))
