@@ -245,6 +245,13 @@ The trim_step row draws no mismatch samples. At the major carry (code 15 to
 1.41 x 10 um units of 1.2% each, its sigma is about 0.55%, or 0.3 mV, and a
 one-sigma error brings the step to the 4 mV limit.
 
+The PTAT scaling was checked on the array's own netlist. The delta VBE test of
+the NPN array (``tests/test_npn_array_sim.py``, tt, 4 uA in each side) gives
+56.18 mV at 27 C and 74.60 mV at 125 C, a ratio of 1.328, so an LSB of 2.8 mV
+at 27 C is 3.72 mV at 125 C. The ratio holds for any ladder of
+res_xhigh_po units, because R1 and the ladder are of the same material and
+ngspice applies no temperature coefficient to it with these models.
+
 The trim ladder adopts a nominal LSB of about 2.5 mV at 27 C (3.3 mV at
 125 C). The range is then about -40 to +37 mV around mid-scale, which still
 covers the stated spread. The hand analysis must carry the segment mismatch
