@@ -29,10 +29,8 @@ def closed(rects, inside, width):
 
 
 def ring_taps(cell):
-    ring = cell.ring
-    return [r for layer, r in cell.layout.shapes if layer == "psd"
-            and not (r.x0 > ring.x0 + cell.ring_width and r.x1 < ring.x1 - cell.ring_width
-                     and r.y0 > ring.y0 + cell.ring_width and r.y1 < ring.y1 - cell.ring_width)]
+    # the array's own taps sit in its subcell, so every tap of the wrapper is the ring
+    return list(cell.layout.layer("psd"))
 
 
 def test_default_ring_is_closed():

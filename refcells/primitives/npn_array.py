@@ -138,7 +138,7 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
         collector, base, emitter = NETS[unit["role"]]
         channel = unit["y"] + tech.NPN_SIZE
         contacts = {
-            "E": (emitter, centre(tech.NPN_EMITTER)[1]),
+            "E": (emitter, (tech.NPN_EMITTER[1] + tech.NPN_EMITTER[3]) // 2),
             "B": (base, tech.NPN_BASE_RING[3] - tech.NPN_BASE_RING_WIDTH // 2),
             "C": (collector, tech.NPN_COLLECTOR_RING[3] - tech.NPN_COLLECTOR_RING_WIDTH // 2),
         }
@@ -171,8 +171,4 @@ def npn_array(pattern=DEFAULT_PATTERN, dummy_ring=True, device=tech.NPN_DEVICE,
     layout.port("SUB", "m1", Rect(west, top - PORT_LENGTH, west + TAP_WIDTH, top))
 
     return Primitive(name, layout, subckt, units=units, pitch=pitch, grid=grid)
-
-
-def centre(box):
-    return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
