@@ -1,4 +1,7 @@
-PYTHON ?= python3
+PYTHON_BASE ?= python3.11
+VENV ?= .venv
+PYTHON = $(VENV)/bin/python
+PIP_WHEEL = $(firstword $(wildcard /usr/share/python-wheels/pip-*.whl))
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -6,14 +9,43 @@ BUILD = build
 CELLS = npn_array guard_ring
 SOURCES = $(wildcard refcells/*.py refcells/*/*.py)
 
-.PHONY: all views symbols signoff test clean
+.PHONY: all venv views symbols signoff test clean
 .SECONDARY:
+
+export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 all: views signoff
 
 views: $(CELLS:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/cells.txt: $(SOURCES)
+# python3 on a fresh Debian is 3.13, which the pinned packages refuse, so 3.11 is called by name.
+# Debian 13 can take python3.11 from Debian 12 but not python3.11-venv, so where ensurepip is
+# missing the venv gets pip from Debian's own pip wheel.
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@version=$$($(PYTHON_BASE) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
+	if [ "$$version" != "3.11" ]; then \
+		echo "make: refcells needs Python 3.11, but $(PYTHON_BASE) is $${version:-missing or broken}" >&2; \
+		echo "make: on Debian, apt-get install python3.11 python3.11-venv" >&2; \
+		exit 1; \
+	fi
+	@if $(PYTHON_BASE) -c 'import ensurepip' 2>/dev/null; then \
+		echo "$(PYTHON_BASE) -m venv --clear $(VENV)"; \
+		$(PYTHON_BASE) -m venv --clear $(VENV); \
+	elif [ -n "$(PIP_WHEEL)" ]; then \
+		echo "$(PYTHON_BASE) -m venv --clear --without-pip $(VENV), pip from $(PIP_WHEEL)"; \
+		$(PYTHON_BASE) -m venv --clear --without-pip $(VENV) && \
+		$(VENV)/bin/python $(PIP_WHEEL)/pip install -q --no-index $(PIP_WHEEL); \
+	else \
+		echo "make: $(PYTHON_BASE) has no ensurepip and no pip wheel is in /usr/share/python-wheels" >&2; \
+		echo "make: on Debian, apt-get install python3.11-venv, or python3-pip-whl where that is missing" >&2; \
+		exit 1; \
+	fi
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+$(BUILD)/cells.txt: $(SOURCES) | $(VENV)/installed
 	$(PYTHON) -m refcells.build $(BUILD)
 
 $(BUILD)/tcl/%.tcl $(BUILD)/netlist/%.spice $(BUILD)/xschem/%.sym: $(BUILD)/cells.txt
@@ -38,7 +70,7 @@ symbols: views
 signoff: views
 	signoff run signoff/brokaw.toml
 
-test: views
+test: views venv
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/brokaw.toml
 

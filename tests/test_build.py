@@ -1,4 +1,6 @@
+import ast
 import re
+from pathlib import Path
 
 from refcells import magic
 from refcells.build import default_cells, write
@@ -29,3 +31,18 @@ def test_symbol_pins_follow_subcircuit_ports():
     for cell in default_cells():
         pins = re.findall(r"\{name=(\S+) dir=inout pinnumber=(\d+)\}", cell.symbol())
         assert [name for name, _ in sorted(pins, key=lambda p: int(p[1]))] == cell.subckt.ports
+
+
+def test_primitives_import_no_other_primitive():
+    folder = Path(__file__).resolve().parents[1] / "refcells" / "primitives"
+    for path in sorted(folder.glob("*.py")):
+        tree = ast.parse(path.read_text())
+        for node in ast.walk(tree):
+            if isinstance(node, ast.ImportFrom):
+                names = [node.module or ""]
+            elif isinstance(node, ast.Import):
+                names = [alias.name for alias in node.names]
+            else:
+                continue
+            for name in names:
+                assert not name.startswith("refcells.primitives"), f"{path.name} imports {name}"

@@ -1,6 +1,7 @@
 import pytest
 
 from refcells import tech
+from refcells.build import default_cells
 from refcells.magic import Layout, Rect
 from refcells.netlist import Subckt
 from refcells.primitive import Primitive
@@ -28,18 +29,22 @@ def closed(rects, inside, width):
             and all(covered(spans, y0, y1) for spans in vertical.values()))
 
 
+def default_ring():
+    return next(cell for cell in default_cells() if cell.name == "guard_ring")
+
+
 def ring_taps(cell):
     # the array's own taps sit in its subcell, so every tap of the wrapper is the ring
     return list(cell.layout.layer("psd"))
 
 
 def test_default_ring_is_closed():
-    cell = guard_ring()
+    cell = default_ring()
     assert closed(ring_taps(cell), cell.ring_inside, cell.ring_width)
 
 
 def test_ring_with_a_side_missing_is_open():
-    cell = guard_ring()
+    cell = default_ring()
     taps = ring_taps(cell)
     west = min(taps, key=lambda r: (r.x0, r.height * -1))
     taps.remove(west)
@@ -47,7 +52,7 @@ def test_ring_with_a_side_missing_is_open():
 
 
 def test_ring_clearance_to_array():
-    cell = guard_ring()
+    cell = default_ring()
     inner = cell.inner.layout
     nwells = [(d.x, d.y, d.x + d.size[0], d.y + d.size[1]) for d in inner.devices]
     inside = cell.ring_inside
@@ -61,7 +66,7 @@ def test_ring_clearance_to_array():
 
 
 def test_ports_leave_the_ring():
-    cell = guard_ring()
+    cell = default_ring()
     assert cell.layout.ports() == ["C1", "B1", "E1", "C2", "B2", "E2", "SUB"]
     outer = cell.ring
     for label in cell.layout.labels:
@@ -71,7 +76,7 @@ def test_ports_leave_the_ring():
 
 
 def test_netlist_wraps_the_array():
-    cell = guard_ring()
+    cell = default_ring()
     text = cell.subckt.text()
     assert ".subckt npn_array" in text
     assert "Xcore C1 B1 E1 C2 B2 E2 SUB npn_array" in text

@@ -4,66 +4,12 @@ from refcells import tech
 from refcells.magic import Layout, Rect
 from refcells.netlist import Subckt
 from refcells.primitive import Primitive
+from refcells.taps import KINDS, nwell_growth, tap_stripe
 
-KINDS = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}
 DEFAULT_WIDTH = 600
 DEFAULT_SPACING = 1500
-CONTACT_CLEARANCE = 200
 SIDES = ["north", "south", "east", "west"]
 PORT_LENGTH = 500
-
-
-def nwell_growth(width):
-    need = max(tech.NWELL_OVER_NTAP, -(-(tech.NWELL_WIDTH - width) // 2))
-    return -(-need // tech.GRID) * tech.GRID
-
-
-def tap_stripe(layout, rect, kind="p", gaps=()):
-    """A contacted tap line up to metal 1.
-
-    `gaps` are (start, stop) spans along the line that get no contacts,
-    where another line crosses or meets this one.
-    """
-    if kind not in KINDS:
-        raise ValueError(f"unknown tap kind {kind!r}, expected p or n")
-    diff, contact = KINDS[kind]
-    horizontal = rect.width >= rect.height
-    short = rect.height if horizontal else rect.width
-    if short < tech.LICON + 2 * tech.TAP_OVER_LICON:
-        raise ValueError(f"tap line {short} nm wide is narrower than a contacted tap")
-
-    layout.paint(diff, rect)
-    layout.paint("li", rect)
-    layout.paint("m1", rect)
-    if kind == "n":
-        layout.paint("nwell", rect.grown(nwell_growth(short)))
-
-    inset = (short - tech.LICON) // 2
-    start = (rect.x0 if horizontal else rect.y0) + inset
-    stop = (rect.x1 if horizontal else rect.y1) - inset
-    spans = [(start, stop)]
-    for gap_start, gap_stop in sorted(gaps):
-        cut_start, cut_stop = gap_start - CONTACT_CLEARANCE, gap_stop + CONTACT_CLEARANCE
-        next_spans = []
-        for low, high in spans:
-            if cut_stop <= low or cut_start >= high:
-                next_spans.append((low, high))
-                continue
-            if cut_start - low >= tech.LICON:
-                next_spans.append((low, cut_start))
-            if high - cut_stop >= tech.LICON:
-                next_spans.append((cut_stop, high))
-        spans = next_spans
-
-    across = (rect.y0 if horizontal else rect.x0) + inset
-    for low, high in spans:
-        low, high = tech.snap(low), tech.snap(high)
-        if horizontal:
-            strip = Rect(low, across, high, across + tech.LICON)
-        else:
-            strip = Rect(across, low, across + tech.LICON, high)
-        layout.paint(contact, strip)
-        layout.paint("mcon", strip)
 
 
 def ring(layout, inner, width=DEFAULT_WIDTH, kind="p"):
@@ -82,7 +28,7 @@ def ring(layout, inner, width=DEFAULT_WIDTH, kind="p"):
     return outer
 
 
-def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACING,
+def guard_ring(inner, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACING,
                port="SUB", name="guard_ring"):
     """Wrap `inner` (a Primitive) in a closed tap ring.
 
@@ -90,9 +36,6 @@ def guard_ring(inner=None, kind="p", width=DEFAULT_WIDTH, spacing=DEFAULT_SPACIN
     the ring. An inner port on metal 1 must be the ring's own net, and is
     strapped to the ring.
     """
-    if inner is None:
-        from refcells.primitives.npn_array import npn_array
-        inner = npn_array()
     if kind not in KINDS:
         raise ValueError(f"unknown ring kind {kind!r}, expected p or n")
     if width < tech.LICON + 2 * tech.TAP_OVER_LICON:

@@ -10,7 +10,7 @@ from refcells import tech
 from refcells.magic import Layout, Rect
 from refcells.netlist import Subckt
 from refcells.primitive import Primitive
-from refcells.primitives.guard_ring import tap_stripe
+from refcells.taps import tap_stripe
 
 DEFAULT_PATTERN = ("BBB", "BAB", "BBB")
 RATIOS = {"1:8": DEFAULT_PATTERN, "1:2": ("BAB",)}

@@ -1,5 +1,12 @@
 # refcells
 
+```
+make          # set-up, every view from source, then one sign-off run
+make test     # set-up, every view from source, pytest, then one sign-off run
+```
+
+On first use both commands make `.venv` with `python3.11`, called by that name, and install the packages pinned in `pyproject.toml` into it. The venv is made again whenever `pyproject.toml` is newer than it, and every Python step of the build runs from it. The machine's EDA tools and the process kit are not installed by `make` (see Tools).
+
 refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives. The block is signed off over five process corners and mismatch on the extracted netlist.
 
 ## Primitives
@@ -20,14 +27,16 @@ The NPN array places sky130_fd_pr__npn_05v5_W1p00L1p00 units with Magic's device
 | C2, B2, E2 | metal 2 | collector, base and emitter of Q2 (eight units) |
 | SUB | metal 1 | substrate taps and dummies |
 
-The guard ring draws a closed p+ tap ring (or an n+ tap ring in n-well, `kind="n"`) around any cell, carries the cell's metal 2 and metal 3 ports out over the ring and straps a metal 1 port of the ring's own net to the ring.
+The guard ring draws a closed p+ tap ring (or an n+ tap ring in n-well, `kind="n"`) around any cell, carries the cell's metal 2 and metal 3 ports out over the ring and straps a metal 1 port of the ring's own net to the ring. Both primitives draw their tap lines with `refcells/taps.py`, and no primitive imports another's generator. The ring's default instance, around the array, is chosen in `refcells/build.py`, where the built cells are listed.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout, netlist and symbol from source into `build/`, then runs `signoff run signoff/brokaw.toml` |
-| `make test` | builds, runs pytest, then the same sign-off run; this is what `.ci/run` calls |
+| `make` | `make views`, then `signoff run signoff/brokaw.toml` |
+| `make test` | `make views`, pytest, then the same sign-off run; this is what `.ci/run` calls |
+| `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds every layout, netlist and symbol from source into `build/` and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
+| `make venv` | only the venv step |
 | `make symbols` | copies the built xschem symbols to `xschem/cells/`, where the sign-off's rebuilt check compares them |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows of `signoff/pending` are open, the run ends with SIGNOFF OPEN, which is not a sign-off.
@@ -44,9 +53,9 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 | ngspice 45 | simulation |
 | xschem 3.4 | symbols and schematics |
 | sky130A under `PDK_ROOT` (default `/opt/pdk`) | the process kit |
-| Python 3.11 | the `refcells` package; numpy, scipy, matplotlib and pytest are pinned in `pyproject.toml` |
+| Python 3.11, as `python3.11` | the `refcells` package; numpy, scipy, matplotlib and pytest are pinned in `pyproject.toml`. It is called by name because plain `python3` on a fresh Debian 13 is 3.13, which the package refuses. `make` stops with a clear error when `python3.11` is missing or is another version. |
 
-`.ci/run` installs the Python packages into `.venv`, installs make from Debian's packages where it is missing, and works with an empty HOME.
+`.ci/run` installs make where it is missing, and python3.11 from Debian's packages where it is missing. Debian 13's archive has no python3.11, so there it is taken from Debian 12's archive, pinned at a low priority. Debian 12's python3.11-venv cannot be installed on Debian 13, so where ensurepip is missing the Makefile makes the venv without pip and installs pip from Debian's own pip wheel (python3-pip-whl). `.ci/run` then calls `make test` and works with an empty HOME.
 
 ## CI time
 
