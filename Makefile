@@ -27,7 +27,7 @@ $(VENV)/installed: pyproject.toml
 	@version=$$($(PYTHON_BASE) -c 'import sys; print("%d.%d" % sys.version_info[:2])' 2>/dev/null); \
 	if [ "$$version" != "3.11" ]; then \
 		echo "make: refcells needs Python 3.11, but $(PYTHON_BASE) is $${version:-missing or broken}" >&2; \
-		echo "make: on Debian, apt-get install python3.11 python3.11-venv" >&2; \
+		echo "make: install Python 3.11 as python3.11; the README's Tools section says how on Debian" >&2; \
 		exit 1; \
 	fi
 	@if $(PYTHON_BASE) -c 'import ensurepip' 2>/dev/null; then \
