@@ -158,7 +158,7 @@ def test_carry_sigma_by_hand(design):
 @pytest.mark.parametrize("temp", TEMPS)
 @pytest.mark.parametrize("hand_key, sim_key", [("current", "current1"), ("current", "current2"),
                                                ("c1", "c1"), ("c2", "c2"), ("vref", "vref"),
-                                               ("base_ratio", "base_ratio")])
+                                               ("base_ratio", "base_ratio"), ("branch", "branch")])
 def test_schematic_matches_hand(result, corner, temp, hand_key, sim_key):
     row = next(r for r in result["block"] if r["corner"] == corner and r["temp"] == temp)
     assert row["hand"][hand_key] == pytest.approx(row["ngspice"][sim_key], rel=0.02)
@@ -175,6 +175,24 @@ def test_schematic_disagreement_is_listed(result):
     row = dict(result["block"][0])
     row["ngspice"] = dict(row["ngspice"], c2=row["hand"]["c2"] / 1.03)
     assert hand.disagreements({"rows": [], "block": [row]}) == [f"schematic {row['corner']} {row['temp']} C c2: +3.00%"]
+
+
+def test_startup_branch_leaves_vref_alone(result):
+    assert hand.startup_breaches(result["block"]) == []
+    for row in result["block"]:
+        # off: the start-up transistor carries under 1 nA against a branch of 0.9 to 3.1 uA
+        assert abs(row["ngspice"]["startup"]) < 1e-9
+        assert row["ngspice"]["branch"] > 0.5e-6
+
+
+@pytest.mark.parametrize("shift_mv, temp, breached", [(0.1001, 27, True), (-0.1001, 27, True),
+                                                      (0.0999, 27, False), (0.5, 125, False)])
+def test_startup_shift_just_past_the_bound(shift_mv, temp, breached):
+    rows = [{"corner": "tt", "temp": temp, "ngspice": {"shift": shift_mv * 1e-3}},
+            {"corner": "ss_cold", "temp": 27, "ngspice": {"shift": 0.0}}]
+    found = hand.startup_breaches(rows)
+    assert found == ([f"tt 27 C: {shift_mv:+.4g} mV"] if breached else [])
+    assert hand.startup_breaches(list(reversed(rows))) == found
 
 
 def test_block_probe_needs_the_netlists(design, tmp_path):

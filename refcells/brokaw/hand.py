@@ -31,6 +31,7 @@ PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 STEP_BOUND_MV = 3.5
 SWITCH_TC_BOUND_PPM = 5.0
 STARTUP_BUDGET_UA = 2.0
+STARTUP_SHIFT_BOUND_MV = 0.1
 BASE_COLLECTOR_BOUND_V = 0.3
 PMOS_MARGIN_BOUND_V = 0.1
 
@@ -445,6 +446,17 @@ def analysis(design, probed):
     return result
 
 
+def startup_resistance(design, res, temp_c):
+    bias = design.bias
+    return bias.startup_units * unit_resistance(bias.unit_width, bias.unit_length, res, temp_c)
+
+
+def startup_breaches(rows, bound=STARTUP_SHIFT_BOUND_MV, temp=27):
+    """Rows at temp where the start-up branch moves vref by more than bound, in mV."""
+    return [f"{row['corner']} {row['temp']} C: {row['ngspice']['shift'] * 1e3:+.4g} mV"
+            for row in rows if row["temp"] == temp and abs(row["ngspice"]["shift"]) * 1e3 > bound]
+
+
 def block_table(design, probed, blocks):
     """The schematic's operating point beside the hand values, at every corner and probe temperature."""
     rows = []
@@ -467,13 +479,15 @@ def block_table(design, probed, blocks):
                         "vref": sim["vref"], "bc1": sim["vref"] - sim["c1"], "bc2": sim["vref"] - sim["c2"],
                         "base_ratio": (sim["ib1"] + sim["ib2"]) / (sim["ic1"] + sim["ic2"])}
             measured.update({f"margin_{key}": sim[f"vds_{key}"] - sim[f"vdsat_{key}"] for key in MIRROR_DEVICES})
+            hand["branch"] = (vdd - sim["sb"]) / startup_resistance(design, res, temp)
+            measured.update({"branch": sim["ibranch"], "startup": sim["istart"], "shift": sim["dvref"], "sb": sim["sb"]})
             rows.append({"corner": name, "temp": temp, "hand": hand, "ngspice": measured})
     return rows
 
 
 BLOCK_COMPARED = (("current", "current1", "Q1 current"), ("current", "current2", "Q2 current"),
                   ("c1", "c1", "c1"), ("c2", "c2", "c2"), ("vref", "vref", "vref"),
-                  ("base_ratio", "base_ratio", "base-current ratio"))
+                  ("base_ratio", "base_ratio", "base-current ratio"), ("branch", "branch", "start-up branch current"))
 
 
 def _interpolate(table, temp, key):
@@ -694,6 +708,31 @@ def markdown(design, result):
         + ("Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio."
            if not block_found else
            "Hand and ngspice differ by more than 2% on: " + "; ".join(block_found) + "."),
+        "",
+        "## Start-up branch",
+        "",
+        "The start-up resistor feeds two diode-connected units stacked from sb to vss, and the start-up "
+        "transistor (two units) has its base on sb and its emitter on vref. Once the core runs, sb sits "
+        "below vref plus one VBE, so the transistor is off. The table gives the branch current through "
+        "the resistor (hand value from the resistor's drop, then ngspice's), the start-up transistor's "
+        "emitter current into vref, and how far vref moves when that emitter is cut from vref in a "
+        "second copy of the block in the same deck. The transistor's current sits at the floor set by "
+        "ngspice's gmin across its junctions, and is negative where sb falls below vref.",
+        "",
+        "| corner | temp (C) | sb (V) | branch current (uA) | start-up transistor (pA) | vref shift (nV) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for row in result["block"]:
+        hand, sim = row["hand"], row["ngspice"]
+        lines.append(f"| {row['corner']} | {row['temp']} | {sim['sb']:.3f} | {hand['branch'] * 1e6:.3f} / "
+                     f"{sim['branch'] * 1e6:.3f} | {sim['startup'] * 1e12:.2f} | {sim['shift'] * 1e9:.2f} |")
+    shift = max(abs(row["ngspice"]["shift"]) for row in result["block"] if row["temp"] == 27)
+    breached = startup_breaches(result["block"])
+    lines += [
+        "",
+        f"At 27 C the branch moves vref by at most {shift * 1e9:.2f} nV (bound {STARTUP_SHIFT_BOUND_MV:g} mV)"
+        + (". " if not breached else ", and the bound is broken at " + "; ".join(breached) + ". ")
+        + "The start-up transient is the startup bench's.",
         "",
         "## Supply current",
         "",

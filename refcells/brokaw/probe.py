@@ -210,31 +210,75 @@ def block_paths(netlist_dir):
     return paths
 
 
+STARTUP_INSTANCE = "xstartup"
+STARTUP_EMITTER_PIN = 5
+STARTUP_OPEN_NET = "startup_open"
+CUT_INSTANCE = "xcut vdd 0 vref_cut vdd 0 0 0 0 ibias_cut_a ibias_cut_b brokaw_cut"
+
+
+def without_startup(netlist):
+    """The block's subcircuit renamed brokaw_cut, with the start-up transistor's emitter off vref."""
+    lines, found, inside = [], 0, False
+    for line in netlist.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "brokaw"]:
+            inside = True
+            words[1] = "brokaw_cut"
+        elif not inside:
+            continue
+        elif words[:1] == [".ends"]:
+            lines.append(".ends brokaw_cut")
+            break
+        elif words[:1] == [STARTUP_INSTANCE]:
+            found += 1
+            if len(words) < STARTUP_EMITTER_PIN + 3 or words[STARTUP_EMITTER_PIN + 1] != "vref":
+                raise ProbeError(f"{STARTUP_INSTANCE} has no emitter on vref: {line!r}")
+            words[STARTUP_EMITTER_PIN + 1] = STARTUP_OPEN_NET
+        lines.append(" ".join(words) if words else line)
+    if not lines or lines[-1] != ".ends brokaw_cut":
+        raise ProbeError("no complete subcircuit brokaw in the netlist")
+    if found != 1:
+        raise ProbeError(f"expected one {STARTUP_INSTANCE} in the block, found {found}")
+    return "\n".join(lines) + "\n"
+
+
 def block_deck(design, corner, netlist_dir):
     ratio = design.core.emitter_ratio
     npn = "qsky130_fd_pr__npn_05v5_w1p00l1p00"
     pmos = "msky130_fd_pr__pfet_g5v0d10v5"
     lines = [f"brokaw schematic at {corner['name']}"] + kit.header(corner["process"], corner["res"])
-    lines += [f".include {path.resolve()}" for path in block_paths(netlist_dir)]
+    paths = block_paths(netlist_dir)
+    lines += [f".include {path.resolve()}" for path in paths]
+
+    # a second copy with the start-up transistor's emitter cut, to read what the branch moves
+    lines += without_startup(paths[-1].read_text()).splitlines()
     lines += [
         MIDSCALE_INSTANCE,
+        CUT_INSTANCE,
         f"vdd vdd 0 {corner['vdd']}",
         f"vbias_a ibias_a 0 {BIAS_LOAD_V}",
         f"vbias_b ibias_b 0 {BIAS_LOAD_V}",
+        f"vbias_cut_a ibias_cut_a 0 {BIAS_LOAD_V}",
+        f"vbias_cut_b ibias_cut_b 0 {BIAS_LOAD_V}",
         ".option gminsteps=20",
-        ".nodeset v(vref)=1.2",
+        ".nodeset v(vref)=1.2 v(vref_cut)=1.2",
         ".control",
         "set num_threads=1",
     ]
     q2 = " + ".join(f"@q.xdut.xarray.xcore.xq2_{unit}.{npn}[{{key}}]" for unit in range(1, ratio + 1))
+    starter = " + ".join(f"@q.xdut.xstartup.xcore.xq2_{unit}.{npn}[ic] + @q.xdut.xstartup.xcore.xq2_{unit}.{npn}[ib]"
+                         for unit in range(1, design.startup.pattern.count("B") + 1))
     for temp in TEMPS:
         lines += [f"set temp = {temp}", "op",
                   f"let ic1 = @q.xdut.xarray.xcore.xq1.{npn}[ic]",
                   f"let ib1 = @q.xdut.xarray.xcore.xq1.{npn}[ib]",
                   f"let ic2 = {q2.format(key='ic')}",
                   f"let ib2 = {q2.format(key='ib')}",
-                  "let vref = v(vref)", "let c1 = v(xdut.c1)", "let c2 = v(xdut.c2)"]
-        words = ["ic1", "ib1", "ic2", "ib2", "vref", "c1", "c2"]
+                  "let vref = v(vref)", "let c1 = v(xdut.c1)", "let c2 = v(xdut.c2)",
+                  f"let istart = {starter}",
+                  f"let ibranch = @q.xdut.xstartup.xcore.xq1.{npn}[ic] + @q.xdut.xstartup.xcore.xq1.{npn}[ib]",
+                  "let dvref = v(vref) - v(vref_cut)", "let sb = v(xdut.sb)"]
+        words = ["ic1", "ib1", "ic2", "ib2", "vref", "c1", "c2", "istart", "ibranch", "dvref", "sb"]
         for device in MIRROR:
             finger = f"@m.xdut.xmirror.xcore.xm{device.lower()}_1.{pmos}"
             lines += [f"let vds_{device} = abs({finger}[vds])", f"let vdsat_{device} = abs({finger}[vdsat])"]

@@ -108,6 +108,30 @@ The block's schematic (`xschem/brokaw.sch`, netlisted by `make views`) at mid-sc
 
 The smallest PMOS margin in ngspice is 0.743 V (budget at least 0.1 V), and the largest base-collector bias is -221 mV (budget at most 300 mV of forward bias). Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio.
 
+## Start-up branch
+
+The start-up resistor feeds two diode-connected units stacked from sb to vss, and the start-up transistor (two units) has its base on sb and its emitter on vref. Once the core runs, sb sits below vref plus one VBE, so the transistor is off. The table gives the branch current through the resistor (hand value from the resistor's drop, then ngspice's), the start-up transistor's emitter current into vref, and how far vref moves when that emitter is cut from vref in a second copy of the block in the same deck. The transistor's current sits at the floor set by ngspice's gmin across its junctions, and is negative where sb falls below vref.
+
+| corner | temp (C) | sb (V) | branch current (uA) | start-up transistor (pA) | vref shift (nV) |
+|---|---|---|---|---|---|
+| tt | -40 | 1.691 | 1.701 / 1.703 | 1.13 | 0.40 |
+| tt | 27 | 1.470 | 1.934 / 1.936 | 0.65 | 0.23 |
+| tt | 125 | 1.137 | 2.287 / 2.289 | -0.38 | -0.21 |
+| ss_cold | -40 | 1.675 | 0.942 / 0.943 | 1.01 | 0.50 |
+| ss_cold | 27 | 1.453 | 1.146 / 1.147 | 0.55 | 0.24 |
+| ss_cold | 125 | 1.118 | 1.454 / 1.455 | -0.46 | -0.28 |
+| ff_hot | -40 | 1.694 | 2.370 / 2.373 | 1.18 | 0.44 |
+| ff_hot | 27 | 1.475 | 2.642 / 2.646 | 0.70 | 0.13 |
+| ff_hot | 125 | 1.141 | 3.057 / 3.061 | -0.34 | -0.02 |
+| fs_hot | -40 | 1.668 | 1.283 / 1.284 | 1.00 | 0.26 |
+| fs_hot | 27 | 1.446 | 1.559 / 1.561 | 0.54 | 0.16 |
+| fs_hot | 125 | 1.110 | 1.977 / 1.979 | -0.49 | -0.17 |
+| sf_cold | -40 | 1.700 | 1.746 / 1.748 | 1.20 | 0.49 |
+| sf_cold | 27 | 1.481 | 1.947 / 1.949 | 0.71 | 0.43 |
+| sf_cold | 125 | 1.149 | 2.252 / 2.255 | -0.32 | -0.18 |
+
+At 27 C the branch moves vref by at most 0.43 nV (bound 0.1 mV). The start-up transient is the startup bench's.
+
 ## Supply current
 
 Five branch currents (the core's two, the output stage and the two bias outputs) and the start-up budget of 2 uA, at mid-scale.
