@@ -11,7 +11,7 @@ CELLS = npn_array npn_array_ring pfet_mirror pfet_mirror_ring res_string res_str
 	comp_cap comp_cap_ring res_null res_null_ring
 SOURCES = $(wildcard refcells/*.py refcells/*/*.py) refcells/brokaw/design.toml
 XSCHEM ?= xschem
-BENCHES = tempsweep psrr
+BENCHES = tempsweep psrr trimsweep
 # xschem needs $HOME/.xschem, and an undo store in memory so that parallel runs do not share one
 XSCHEM_RUN = mkdir -p "$$HOME/.xschem" && cd xschem && $(XSCHEM) -n -s -q --no_x --rcfile xschemrc
 
