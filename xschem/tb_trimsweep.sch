@@ -68,6 +68,17 @@ while n < 32
   alter vtrim3 dc = high * (floor(n / 8) % 2)
   alter vtrim4 dc = high * (floor(n / 16) % 2)
   op
+
+  * at code 29 of fs_hot (125 C, 2.7 V) and sf_cold (125 C, 3.6 V) the op settled on a false
+  * solution (vref at -4.7 V and -2.9 V, tens of volts across the string resistors). A vref outside
+  * 0 V to the supply is solved again by gmin stepping alone, which found the true one there.
+  let now = v(vref)
+  if (now < 0) | (now > high)
+    echo code $&n solved again by gmin stepping
+    option noopiter
+    op
+    option noopiter=0
+  end
   let vrefs[n] = v(vref)
   let codes[n] = n
   let n = n + 1
