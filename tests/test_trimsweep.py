@@ -1,0 +1,171 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from refcells import kit
+from refcells.brokaw import design as design_table
+from refcells.brokaw import hand, probe, trimsweep
+from test_benches import BUILD, run_bench
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)$")
+VDD = 3.3
+CHECKED_CODES = (0, 1, 15, 16, 31)
+
+
+def post(folder):
+    env = os.environ | {"SIGNOFF_DIR": str(folder)}
+    result = subprocess.run([sys.executable, "-m", "refcells.brokaw.trimsweep"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return result, figures
+
+
+def post_case(name, folder):
+    shutil.copy(CASES / name, folder / trimsweep.TABLE)
+    return post(folder)
+
+
+# post script on written tables
+
+@pytest.mark.parametrize("case, step_max, step_min, span", [
+    ("trimsweep_backward_first.txt", 3.2, -3.2, 72.3),
+    ("trimsweep_backward_last.txt", 3.2, -3.2, 72.3),
+    ("trimsweep_double_first.txt", 5.0, 2.5, 81.0),
+    ("trimsweep_double_last.txt", 5.0, 2.5, 81.0),
+])
+def test_figures_by_hand(case, step_max, step_min, span, tmp_path):
+    # 2.5 mV steps, with a step backwards (vref rises 3.2 mV) or a double step (5.0 mV) placed
+    # before or after the second-largest step
+    result, figures = post_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["step_max_mv"] == pytest.approx(step_max, abs=1e-4)
+    assert figures["step_min_mv"] == pytest.approx(step_min, abs=1e-4)
+    assert figures["range_mv"] == pytest.approx(span, abs=1e-4)
+
+
+def test_rising_sweep_reads_negative(tmp_path):
+    # a higher code must lower vref, so a sweep rising 2.5 mV a code runs backwards throughout
+    result, figures = post_case("trimsweep_rising.txt", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["step_min_mv"] == pytest.approx(-2.5, abs=1e-4)
+    assert figures["step_max_mv"] == pytest.approx(2.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, name, value, bound, above", [
+    ("trimsweep_step_4001.txt", "step_max_mv", 4.001, 4.0, True),
+    ("trimsweep_step_3999.txt", "step_max_mv", 3.999, 4.0, False),
+    ("trimsweep_min_0499.txt", "step_min_mv", 0.499, 0.5, False),
+    ("trimsweep_min_0501.txt", "step_min_mv", 0.501, 0.5, True),
+])
+def test_just_past_the_limits(case, name, value, bound, above, tmp_path):
+    result, figures = post_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures[name] == pytest.approx(value, abs=1e-4)
+    assert (figures[name] > bound) == above
+
+
+@pytest.mark.parametrize("case, message", [
+    ("trimsweep_short.txt", "31 of 32 codes, missing 31"),
+    ("trimsweep_garbled.txt", "is not two numbers"),
+    (None, "cannot read the trim table"),
+])
+def test_unreadable_table_fails(case, message, tmp_path):
+    if case:
+        result, figures = post_case(case, tmp_path)
+    else:
+        result, figures = post(tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert message in result.stderr
+
+
+def test_no_run_folder_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "refcells.brokaw.trimsweep"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+# the deck at tt against plain operating points
+
+def plain_op(code, folder):
+    """Vref of the block with its trim inputs tied to the code, in a deck of its own."""
+    lines = [f"brokaw at code {code}, tt, {VDD} V"] + kit.header("tt")
+    lines += [f".include {path.resolve()}" for path in probe.block_paths(BUILD / "netlist")]
+    lines += [
+        "xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ibias_a ibias_b brokaw",
+        f"vdd vdd 0 {VDD}",
+        f"vbias_a ibias_a 0 {probe.BIAS_LOAD_V}",
+        f"vbias_b ibias_b 0 {probe.BIAS_LOAD_V}",
+    ]
+    lines += [f"vtrim{bit} trim{bit} 0 {VDD if code >> bit & 1 else 0}" for bit in range(hand.BITS)]
+    lines += [
+        # the sweep's own tolerance, as vref moves by up to 0.4 mV at the default
+        ".option gminsteps=20 reltol=1e-5",
+        ".nodeset v(vref)=1.2",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "wrdata vref.txt v(vref)",
+        ".endc",
+        ".end",
+    ]
+    folder.mkdir()
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=600)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    words = (folder / "vref.txt").read_text().split()
+    return float(words[-1])
+
+
+@pytest.fixture(scope="module")
+def sweep(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trimsweep")
+    run_bench("trimsweep", folder, vdd=VDD)
+    return trimsweep.read(folder / trimsweep.TABLE), folder
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plain")
+    return {code: plain_op(code, folder / f"code{code}") for code in CHECKED_CODES}
+
+
+def test_sweep_matches_plain_ops(sweep, plain):
+    values, _ = sweep
+    for code in CHECKED_CODES:
+        assert values[code] == pytest.approx(plain[code], abs=0.05e-3), f"code {code}"
+    for low, high in ((0, 1), (15, 16)):
+        step = values[low] - values[high]
+        assert step == pytest.approx(plain[low] - plain[high], abs=0.05e-3), f"codes {low} to {high}"
+
+
+def test_sweep_step_against_hand(sweep):
+    # the hand LSB at 27 C holds the tail current at mid-scale and takes no resistor TC
+    values, _ = sweep
+    mean_step = (values[0] - values[-1]) / 31 * 1e3
+    assert mean_step == pytest.approx(hand.lsb_mv(design_table.load(), "nom", 27.0), rel=0.02)
+
+
+def test_post_on_the_sweep(sweep):
+    values, folder = sweep
+    result, figures = post(folder)
+    assert result.returncode == 0, result.stderr
+    changes = [(after - before) * 1e3 for before, after in zip(values, values[1:])]
+    assert figures["step_max_mv"] == pytest.approx(max(abs(change) for change in changes), abs=1e-4)
+    assert figures["step_min_mv"] == pytest.approx(min(-change for change in changes), abs=1e-4)
+    assert 2.0 < figures["step_min_mv"] <= figures["step_max_mv"] < 3.0
