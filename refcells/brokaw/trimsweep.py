@@ -53,8 +53,8 @@ def read(path):
 def figures(values):
     """Steps and span of Vref in mV."""
     steps = trim.figures(values, scale=1000)
-    # trim.figures takes its direction from the sweep itself; here a higher code must lower vref,
-    # so a sweep that rises with the code reads a negative smallest step
+    # trim.figures takes its direction from the sweep itself. Here a higher code must lower vref,
+    # so a sweep that rises with the code reads a negative smallest step.
     falling = [-change * 1000 for change in trim.steps(values)]
     return {"step_max_mv": steps["largest"], "step_min_mv": min(falling),
             "carry_mv": steps["carry"], "range_mv": (max(values) - min(values)) * 1000}
