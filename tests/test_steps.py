@@ -130,11 +130,18 @@ def test_post_reads_the_run_folder(tmp_path):
 
 # both decks at tt, against operating points of the block
 
-def operating_points(folder, vdd, loads, settings):
-    """vref and the bias output currents of the block at mid-scale, once for each list of alter lines."""
+def operating_points(folder, vdd, loads, settings, trim=None):
+    """vref and the bias output currents of the block at mid-scale, once for each list of alter lines.
+
+    With trim given, trim[4] is held at that level by a source of its own instead of the supply.
+    """
     lines = [f"* brokaw operating points at tt, {vdd} V"] + kit.header("tt")
     lines += [f".include {path}" for path in probe.block_paths(BUILD / "netlist")]
-    lines += [probe.MIDSCALE_INSTANCE, f"vvdd vdd 0 dc {vdd}",
+    if trim is None:
+        lines += [probe.MIDSCALE_INSTANCE]
+    else:
+        lines += ["xdut vdd 0 vref trimhigh 0 0 0 0 ibias_a ibias_b brokaw", f"vtrim trimhigh 0 dc {trim}"]
+    lines += [f"vvdd vdd 0 dc {vdd}",
               f"vbias_a ibias_a 0 dc {loads}", f"vbias_b ibias_b 0 dc {loads}",
               # the default reltol leaves an operating point up to 7 uV off against a line step of
               # 0.27 mV, and echo rounds to six digits, so the tolerance is tightened and print used
@@ -189,7 +196,7 @@ def test_linestep_deck_steps_between_fixed_supplies(line_run):
 def test_line_regulation_against_operating_points(line_run, tmp_path):
     # ngspice puts no temperature coefficient on res_xhigh_po here, which does not matter at 27 C
     figures, folder = line_run
-    low, high = operating_points(tmp_path, 2.7, 1.0, [[], ["alter vvdd dc = 3.6"]])
+    low, high = operating_points(tmp_path, 2.7, 1.0, [[], ["alter vvdd dc = 3.6"]], trim=3.3)
     _, values = plateau_values(folder / "linestep.txt", "v(vdd)", ["v(vref)"])
 
     # 10 uV against a step of about 270 uV, so a factor of 2 or a swapped sense fails
@@ -198,6 +205,14 @@ def test_line_regulation_against_operating_points(line_run, tmp_path):
     assert figures["linereg_mv_per_v"] == pytest.approx(by_points, rel=0.01)
     assert figures["dev_mv"] >= figures["linereg_mv_per_v"] * 0.9
     assert 0 < figures["settle_us"] < 50
+
+
+def test_trim_input_held_off_the_stepped_supply(line_run, tmp_path):
+    # with trim[4] on the supply, the switch's gate drive adds to the step, so the plateaus differ
+    _, folder = line_run
+    low, high = operating_points(tmp_path, 2.7, 1.0, [[], ["alter vvdd dc = 3.6"]])
+    _, values = plateau_values(folder / "linestep.txt", "v(vdd)", ["v(vref)"])
+    assert abs(values["v(vref)"][0] - low[0]) > 20e-6
 
 
 def test_loadstep_deck_steps_both_outputs_together(load_run):
