@@ -101,8 +101,18 @@ its covering run exists and passes.
        printed when vref does not settle.
      - The startup_disconnected fault, and the bench test cases for a cell that
        settles before the crossing and one that never settles.
-     - Open. No covering run exists yet because the start-up bench is not
-       built and the startup_disconnected fault is not planted.
+     - Covered on the schematic. The start-up bench (``xschem/tb_startup.sch``)
+       takes its final value from a DC point at the full supply from the
+       nodeset and fails below 1 V, floors settle_us at zero and prints the
+       remaining run time when vref ends outside the band. In the sign-off
+       run on commit 8e5c793 (``signoff run signoff/brokaw.toml``, SIGNOFF
+       OPEN) the row reads 0 to 13.80 us at every corner and ramp, and every
+       1 ms ramp reads 0 because vref settles before the crossing. The
+       startup_disconnected fault is caught there at 200.25 us (sf_cold,
+       1 us ramp). ``tests/test_startup.py`` reads a waveform that settles
+       before the crossing as 0 and one that never returns as 249.18 us, and
+       fails a final value of 0.999 V. The row stays open until the layout
+       is built.
    * - 5
      - The first-cut R2 of 5.2 R1 does not suit this kit.
      - medium
@@ -178,8 +188,14 @@ its covering run exists and passes.
      - Test cases of the start-up bench (late return after overshoot, entry
        then permanent drop-out, slow monotonic rise), and the
        startup_disconnected fault.
-     - Not built yet. The rule is recorded on the open list against the
-       start-up bench.
+     - Covered on the schematic. ``refcells/brokaw/startup.py`` takes the
+       last entry into the band after which vref stays inside until the end
+       of the run. ``tests/test_startup.py`` reads four synthetic waveforms
+       with their hand values: a rise with no overshoot (16.62 us), an
+       overshoot that re-enters late (54.38 us), a vref that enters, leaves
+       and never returns (249.18 us, the remaining run time) and one that
+       settles before the crossing (0). The startup_disconnected fault is
+       caught in the sign-off run on commit 8e5c793.
    * - 10
      - The 2.8 mV trim LSB breaks the 3.5 mV step budget and leaves no room for
        ladder mismatch.
@@ -197,7 +213,14 @@ its covering run exists and passes.
        limit. ``tests/test_trim_ladder_sim.py`` runs the ladder's own netlist
        in ngspice at ss with high resistors, 125 C, 2.7 and 3.6 V: every code
        is within 1% of the hand value and the largest step is the major
-       carry, 3.29 mV at both supplies. The trimsweep bench is not built.
+       carry, 3.29 mV at both supplies. The trimsweep bench
+       (``xschem/tb_trimsweep.sch``) runs all 32 codes at every corner, at
+       2.7 and 3.6 V and at -40 and 125 C. In the sign-off run on commit
+       8e5c793 its largest step is 3.311 mV (ff_hot, 125 C, 3.6 V), inside
+       the budget and the limit, and its smallest is 1.926 mV. The bench draws
+       no mismatch, so the 3.65 mV at one sigma remains a hand figure. The
+       trim_switch_shorted fault is caught there with steps of 9.64 to
+       16.52 mV.
    * - 11
      - At the 8.62 um cell pitch of the plan, the NPN units break the deep
        n-well spacing and short their collectors together.
@@ -218,8 +241,9 @@ its covering run exists and passes.
      - ``make views`` builds every view and runs nothing else, and every
        ``[[fault]]`` names it as its build line.
      - Every ``[[fault]]`` entry, and the CI time table.
-     - Fixed for both faults planted so far (guard_ring_deleted and
-       npn_ratio_4to1_vref), which the sign-off run catches in 29 s.
+     - Fixed for the four faults planted so far (guard_ring_deleted,
+       npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted),
+       which the sign-off run on commit 8e5c793 catches in 31 s.
    * - 13
      - The TC faults and the pre-layout Monte Carlo were scheduled before
        their bench.
@@ -291,6 +315,13 @@ with a nodeset on vref, and the bench fails when that value is below 1 V. The
 settle time is floored at zero, and the bench prints the remaining run time
 when vref does not settle. The instant from which the settle time is measured
 is set by finding 9.
+
+The schematic shows that a cell without its start-up branch does not always
+stay in the zero state during a transient. With the emitter cut, the 1 us ramp
+leaves vref at 0.02 to 0.11 V at tt, ss_cold and sf_cold, and the row fails
+there. At ff_hot and fs_hot, and on every 30 us and 1 ms ramp, the cut cell
+still starts within 0.3 to 8.7 us (sign-off run on commit 8e5c793). The fault is
+therefore caught by the fast ramp at 27 C and below.
 
 Start-up settling instant (finding 9)
 -------------------------------------

@@ -109,7 +109,7 @@ The block's sizes live once, in `refcells/brokaw/design.toml`, which `refcells/b
 | xstring | res_string_ring | R1 from e2 to e1 and R2's fixed part from e1 to r2b |
 | xladder | trim_ladder_ring | R2's bottom, on trim[4:0] |
 | xbias | res_bias_ring | the output stage's pull-down and the start-up resistor |
-| xstartup | npn_startup_ring | the start-up branch, which pulls c2 down until vref rises |
+| xstartup | npn_startup_ring | the start-up branch: two diode-connected units hold sb at two VBE, and the start-up transistor (collector vdd, base sb, emitter vref) pulls vref up until the core conducts |
 | xcap, xnull | comp_cap_ring, res_null_ring | the loop's compensation, a Miller capacitor from c2 to vref behind a series resistor |
 
 The block is listed in `signoff/brokaw.toml` with no layout yet, so every row is judged on the schematic. `doc/hand_analysis.md` gives its operating point at each corner at -40, 27 and 125 C beside the hand values (within 2% on the currents, node voltages and base-current ratio).
@@ -127,22 +127,81 @@ The loop is broken at the core's bases (xarray's pins on vref). A break at the o
 | tempsweep | deck from `xschem/tb_tempsweep.sch`: DC sweep of temperature from -40 to 125 C in 5 C steps at mid-scale, bias outputs into 1.0 V | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 2.0 s |
 | psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 1.6 s |
 | loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 1.7 s |
+| startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.7 s |
+| linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 9.2 s |
+| loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 8.6 s |
+| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_monotonic | 25 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point) | 2.1 s |
 
-Figures on the schematic, from the sign-off run (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN):
+The times are single ngspice runs at tt on this machine, each on one thread, with the kit's library loading included.
+
+### Start-up
+
+The start-up bench begins with one DC point at the full supply from `.nodeset v(vref)=1.2`, which gives the final value of the clean cell, and the bench fails when that value is below 1 V. The transient then ramps the supply from zero with no initial conditions and runs 200 us past the ramp, in 4000 time steps. settle_us runs from the instant the supply passes 2.7 V (at ss_cold, whose supply is 2.7 V, the end of the ramp) to the last entry of vref into the band of 1% of the final value after which vref stays inside until the end of the run, and it is floored at zero, because a slow ramp lets the cell settle before the crossing. When vref is outside the band at the end of the run, the bench prints the remaining run time (about 200 us), which fails the row. A run that ends less than 150 us after the crossing, a final value that changes along the run, and a missing or garbled waveform stop the post script with a message and no figure.
+
+| corner | final vref (V) | settle_us at 1 us | at 30 us | at 1 ms | peak vref at 1 us (V) |
+|---|---|---|---|---|---|
+| tt | 1.2230 | 7.44 | 6.33 | 0 | 2.65 |
+| ss_cold | 1.2203 | 13.80 | 0.69 | 0 | 2.11 |
+| ff_hot | 1.2214 | 4.11 | 8.17 | 0 | 2.70 |
+| fs_hot | 1.2218 | 3.05 | 0.31 | 0 | 2.07 |
+| sf_cold | 1.2200 | 12.30 | 8.68 | 0 | 2.57 |
+
+With a 1 us ramp vref follows the supply through the output stage to 2.1 to 2.7 V before the loop pulls it back, and with a 30 us ramp it peaks at 1.26 to 1.80 V. No row of the specification bounds this overshoot, and a block fed from vref must tolerate it.
+
+In normal operation the start-up transistor is off. `doc/hand_analysis.md` (section Start-up branch) gives its residual current, at the floor of ngspice's gmin (under 1.2 pA), and the branch current of 0.94 to 3.06 uA through the start-up resistor, within 0.2% of the hand value. A second copy of the block in the same deck, with the start-up transistor's emitter cut from vref, reads within 0.5 nV of the first at every corner and temperature (bound 0.1 mV at 27 C).
+
+With the emitter cut (the startup_disconnected fault), the 1 us ramp leaves vref at 0.02 to 0.11 V at the end of the run at tt, ss_cold and sf_cold, and settle_us reads the remaining run time (200.0 to 200.25 us). At ff_hot and fs_hot, and on the 30 us and 1 ms ramps at every corner, the cell without its start-up branch still starts in the transient, within 0.3 to 8.7 us. The start-up branch is therefore what starts the cell on a fast ramp at 27 C and below.
+
+### Line and load steps
+
+Both step benches read the plateau values at the end of each plateau and take the worse of the two steps. The settling band is 0.1% of vref at the end of the following plateau, timed from the start of each step's ramp. In the line-step bench, trim[4] is held at the corner's vdd by a source of its own, as a trim register on a quiet supply would hold it, so only the reference's supply steps. In the load-step bench both bias outputs step on the same edges, which at tt moves vref twice as far as a step of ibias_a alone.
+
+| corner | linereg_mv_per_v | dev_mv | line settle_us | ibias_change_pct | vref_dev_mv | load settle_us |
+|---|---|---|---|---|---|---|
+| tt | 0.211 | 504.5 | 6.73 | 5.39 | 8.96 | 2.07 |
+| ss_cold | 0.275 | 396.7 | 10.81 | 7.51 | 9.81 | 2.22 |
+| ff_hot | 0.140 | 611.2 | 3.70 | 3.80 | 8.34 | 1.89 |
+| fs_hot | 0.139 | 616.7 | 3.74 | 3.96 | 8.79 | 1.60 |
+| sf_cold | 0.276 | 396.3 | 10.66 | 7.13 | 9.81 | 2.31 |
+
+A step of 0.9 V in 1 us moves vref by 0.40 to 0.62 V. On the up step vref follows the supply through the output stage, and on the down step the output device turns off and vref falls to about 0.72 V at tt for about 3 us until the loop recovers. With trim[4] tied to the stepping supply instead, the line regulation reads 0.296 to 0.352 mV/V, because the switch's gate drive moves with the supply. The bias outputs lose 3.8 to 7.5% of their current when their drain rises from 0.5 to 2.0 V, which misses the stretch row bias_load_step (1%). The mirror's outputs are single 128/8 um devices with no cascode.
+
+### Trim-code sweep
+
+The trim-code sweep runs an operating point at each of the 32 codes, with the trim inputs high at the supply. A code whose operating point lands outside 0 V to the supply is solved again by gmin stepping alone. This happened at code 29 of fs_hot (125 C, 2.7 V) and of sf_cold (125 C, 3.6 V), where ngspice first found vref at -4.7 V and -2.9 V. step_max_mv is the largest absolute change between adjacent codes, step_min_mv the smallest change in the trim direction (a higher code lowers vref), so a step backwards reads negative, and range_mv the span of the 32 codes. The sweep runs at reltol 1e-5, because at the default of 1e-3 vref at tt was up to 0.43 mV away from a run at 1e-6.
+
+| corner | step_max_mv at -40 C (2.7 / 3.6 V) | step_max_mv at 125 C (2.7 / 3.6 V) | step_min_mv, least | range_mv at -40 and 125 C |
+|---|---|---|---|---|
+| tt | 1.932 / 1.933 | 3.307 / 3.308 | 1.928 | 59.8 to 59.9 and 102.0 to 102.3 |
+| ss_cold | 1.930 / 1.931 | 3.306 / 3.306 | 1.926 | 59.7 to 59.8 and 102.0 to 102.2 |
+| ff_hot | 1.937 / 1.938 | 3.310 / 3.311 | 1.933 | 60.0 and 102.0 to 102.4 |
+| fs_hot | 1.936 / 1.938 | 3.309 / 3.309 | 1.930 | 59.9 to 60.0 and 101.9 to 102.3 |
+| sf_cold | 1.930 / 1.931 | 3.306 / 3.307 | 1.928 | 59.8 and 102.1 to 102.3 |
+
+The step grows with the PTAT current, 3.31 / 1.93 = 1.71 = 398 K / 233 K, because ngspice applies no temperature coefficient to res_xhigh_po with the combined library. At tt, 27 C and 3.3 V the steps are 2.497 to 2.502 mV over a range of 77.4 mV.
+
+### Figures
+
+Figures on the schematic, from the sign-off run (`signoff run signoff/brokaw.toml` on commit 8e5c793, SIGNOFF OPEN):
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
 | vref_untrimmed_low | at least 1.17 V | 1.2186 V | ff_hot, 3.6 V | 1.2186 to 1.2203 V |
 | vref_untrimmed_high | at most 1.27 V | 1.2250 V | ss_cold, 2.7 V | 1.2229 to 1.2250 V |
+| trim_step | at most 4 mV | 3.311 mV | ff_hot, 125 C, 3.6 V | 1.930 to 3.311 mV |
 | supply_current | at most 60 uA | 32.4 uA | fs_hot | 24.1 to 32.4 uA |
 | psrr_1k | at least 45 dB | 47.5 dB | ss_cold, -40 C, 3.6 V | 47.5 to 52.3 dB |
+| startup | at most 100 us | 13.80 us | ss_cold, 1 us ramp | 0 to 13.80 us |
+| line_regulation (stretch) | at most 1 mV/V | 0.276 mV/V | sf_cold | 0.139 to 0.276 mV/V |
+| trim_monotonic (stretch) | at least 0.5 mV | 1.926 mV | ss_cold | 1.926 to 3.300 mV |
 | loop_phase_margin (stretch) | at least 45 deg | 50.4 deg | fs_hot, 10 pF | 50.4 to 89.9 deg |
 | output_impedance (stretch) | at most 10 ohm | 423 ohm, missed | sf_cold | 390 to 423 ohm |
+| bias_load_step (stretch) | at most 1% | 7.51%, missed | ss_cold | 3.80 to 7.51% |
 | vref_untrimmed_low_mc, _high_mc (stretch) | 1.17 to 1.27 V | 1.1954 and 1.2410 V | tt samples 31 and 10 | 40 samples |
 
-The rows stay on `signoff/pending` until the layout is built and they are met on the extracted netlist. The output impedance is a stretch row and a listed miss: 390 to 423 ohm against 10 ohm.
+The rows stay on `signoff/pending` until the layout is built and they are met on the extracted netlist. The output impedance and the bias load step are stretch rows and listed misses.
 
-pytest checks each figure that the sign-off takes from these benches against a second reading: tc_ppm recomputed from one run's swept values by the box method (within 0.5 ppm/C), psrr_1k_db against 20 log of vdd's over vref's AC magnitude in the same run, with a case of worse rejection reading lower, the loop bench's Tian reading against two-pole cases whose margins of 60.25 and 30.13 degrees are known by hand (within 2 degrees), and the compensation study's capacitance against Cox W L from the model file's oxide (within 10%).
+pytest checks each figure that the sign-off takes from these benches against a second reading: tc_ppm recomputed from one run's swept values by the box method (within 0.5 ppm/C), psrr_1k_db against 20 log of vdd's over vref's AC magnitude in the same run, with a case of worse rejection reading lower, the loop bench's Tian reading against two-pole cases whose margins of 60.25 and 30.13 degrees are known by hand (within 2 degrees), and the compensation study's capacitance against Cox W L from the model file's oxide (within 10%). The start-up post script reads four synthetic waveforms in `tests/cases/` with hand values (a rise with no overshoot, 16.62 us; an overshoot that re-enters late, 54.38 us; a vref that enters, leaves and never returns, 249.18 us; one that settles before the crossing, 0), and the deck at tt is read a second time from its own waveform to the nearest time step. The line-step and load-step plateaus at tt agree with operating points of the block within 10 uV and 0.1%, and the trim sweep at tt agrees with plain operating points at codes 0, 1, 15, 16 and 31 within 0.05 mV.
 
 ## Listed misses
 
@@ -150,9 +209,14 @@ pytest checks each figure that the sign-off takes from these benches against a s
 |---|---|---|
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
 | output impedance 390 to 423 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
-| one sigma of ladder mismatch takes the major carry to 3.65 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md` | hand analysis; the trimsweep bench is not built |
+| the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the schematic; the mirror's outputs have no cascode |
+| one sigma of ladder mismatch takes the major carry to 3.65 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md` | hand analysis; the trimsweep bench draws no mismatch, and its nominal largest step is 3.311 mV |
 | the loop bench finds the core's bases by the schematic's instance name xarray | `refcells/brokaw/loop_bench.py` | the extracted netlist will need them found another way |
 | the structure check does not look at the rings of res_bias, npn_startup, comp_cap and res_null | `refcells/checks/structure.py` | not extended to the block's four later cells |
+| the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
+| the trim sweep's retry catches a false operating point only where vref lies outside 0 V to the supply | `xschem/tb_trimsweep.sch` | a false point inside that range would read as a large step and fail the row, not pass it |
+| the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
+| a 0.9 V supply step in 1 us moves vref by 0.40 to 0.62 V, and a 1 us supply ramp takes vref to 2.1 to 2.7 V | line-step and start-up benches | no row bounds either; a block fed from vref must tolerate them |
 
 ## Structure check
 
@@ -177,9 +241,11 @@ The check does not look at the ring's contacts or its net, at inner units of the
 | fault | patch | caught by |
 |---|---|---|
 | guard_ring_deleted | the guard ring around the NPN array is not drawn | `make check-structure`, which prints "no closed guard ring around the NPN array" |
-| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 | spec:vref_untrimmed_low: in the sign-off's patched copy the untrimmed Vref at ff_hot and 3.6 V falls from 1.088 V at -40 C to 0.998 V at 125 C |
+| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 | spec:vref_untrimmed_low: in the patched copy the untrimmed Vref reads 0.606 to 1.001 V at the ten corner and supply points, the least at sf_cold and 2.7 V |
+| startup_disconnected | the start-up transistor's emitter is moved from vref to a net of its own in `xschem/brokaw.sch` | spec:startup: settle_us reads the remaining run time, 200.0 to 200.25 us, with the 1 us ramp at tt, ss_cold and sf_cold |
+| trim_switch_shorted | the bit-2 switch of the trim ladder leaves the schematic netlist and its segment's two nodes are joined | spec:trim_step: the largest step is 9.64 to 16.52 mV at all 20 points, because bit 2 changes nothing and the sweep steps back by three LSBs and falls by five at the carries into bits 3 and 4 |
 
-The TC entry of npn_ratio_4to1 follows with the trim bench (`signoff/pending`).
+The faults' figures are from the sign-off run on commit 8e5c793, which caught all four. The TC entry of npn_ratio_4to1 follows with the trim bench (`signoff/pending`).
 
 Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signoff/brokaw.toml` with `make views` as its build line, so the patched copy is rebuilt without a sign-off inside the sign-off.
 
@@ -192,7 +258,8 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 | `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds every layout, netlist and symbol from source into `build/` and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
 | `make venv` | only the venv step |
 | `make symbols` | copies the built xschem symbols to `xschem/cells/`, where the sign-off's rebuilt check compares them |
-| `make hand` | runs the hand analysis and the ngspice probe of the core, and writes `doc/hand_analysis.md` |
+| `make hand` | runs the hand analysis, the ngspice probe of the core and the block's operating point with its start-up branch, and writes `doc/hand_analysis.md` |
+| `signoff sim signoff/brokaw.toml BENCH --schematic --corner C` | prints one bench's figures at one corner on the schematic, while designing; it is not a sign-off |
 | `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md` | runs the compensation study and writes `doc/compensation.md` |
 | `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on the built NPN array, resistor string and trim ladder in their rings |
 
