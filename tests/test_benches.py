@@ -1,8 +1,10 @@
 """The tempsweep and psrr decks run on the schematic at tt, and their figures against a second reading."""
 
 import math
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +37,22 @@ def run_bench(name, folder, extra=(), vdd=3.3):
         if match:
             figures[match[1]] = float(match[2])
     return figures
+
+
+def run_post(bench, folder=None, file=None):
+    """A post script as signoff runs it, with SIGNOFF_DIR set to folder, and the figures it prints."""
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    command = [sys.executable, "-m", f"refcells.brokaw.{bench}"] + ([str(file)] if file else [])
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return result, figures
 
 
 def table(path):

@@ -1,8 +1,6 @@
 """The linestep and loadstep post scripts on hand-made waveforms, and both decks at tt against operating points."""
 
-import os
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,24 +8,13 @@ import pytest
 from refcells import kit
 from refcells.brokaw import linestep, loadstep, probe, steps, waveform
 from refcells.brokaw.waveform import WaveformError
-from test_benches import BUILD, FIGURE, ROOT, run_bench
+from test_benches import BUILD, FIGURE, ROOT, run_bench, run_post
 
 CASES = Path(__file__).parent / "cases"
 
 
 def post(bench, folder=None, file=None):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    command = [sys.executable, "-m", f"refcells.brokaw.{bench}"] + ([str(file)] if file else [])
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return result, figures
+    return run_post(bench, folder, file)
 
 
 # hand-made waveforms, times in us

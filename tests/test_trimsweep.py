@@ -1,8 +1,5 @@
-import os
-import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,25 +7,16 @@ import pytest
 from refcells import kit
 from refcells.brokaw import design as design_table
 from refcells.brokaw import hand, probe, trimsweep
-from test_benches import BUILD, run_bench
+from test_benches import BUILD, run_bench, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)$")
 VDD = 3.3
 CHECKED_CODES = (0, 1, 15, 16, 31)
 
 
 def post(folder):
-    env = os.environ | {"SIGNOFF_DIR": str(folder)}
-    result = subprocess.run([sys.executable, "-m", "refcells.brokaw.trimsweep"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return result, figures
+    return run_post("trimsweep", folder)
 
 
 def post_case(name, folder):
@@ -91,11 +79,9 @@ def test_unreadable_table_fails(case, message, tmp_path):
 
 
 def test_no_run_folder_fails():
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "-m", "refcells.brokaw.trimsweep"], cwd=ROOT, env=env,
-                            capture_output=True, text=True, timeout=60)
+    result, figures = run_post("trimsweep")
     assert result.returncode != 0
-    assert "=" not in result.stdout
+    assert not figures and "=" not in result.stdout
 
 
 # the deck at tt against plain operating points
