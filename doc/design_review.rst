@@ -171,11 +171,13 @@ its covering run exists and passes.
        table.
      - CI time table in the README, checked at each review.
      - Partly addressed. The README keeps the CI step times and each bench's
-       time on the schematic: one tempsweep run takes 2.0 s, one psrr run
-       1.6 s and one loop run 1.7 s, and the sign-off's spec check ran its
-       100 runs in 48 s and its two faults in 29 s on this machine. The
-       time on the extracted netlist is not measured, because the layout is
-       not built.
+       time on the schematic. In ``.ci/run`` on a clean clone of commit
+       32e7580, held to 2 cores, the spec check ran its 150 runs of seven
+       benches in 145 s, the four faults took 81 s, and the whole run took
+       5 min 9 s. The time on the extracted netlist is not measured, because
+       the layout is not built. The README projects about 16 minutes for
+       the whole CI once the layout and the 40-sample trim runs exist, from
+       an assumed 1.5 times the schematic's run time.
    * - 9
      - Taking the start-up figure at the last exit from the 1% band lets a slow
        or failed start-up pass.

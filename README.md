@@ -283,20 +283,49 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit 9cad762 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, so that `python3.11` was Debian's 3.11.2. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The same commit with the usual PATH, where `python3.11` is a 3.11.7 shim, on two other cores, took 3 min 27 s in all.
+The times below come from `.ci/run` on a clean clone of commit 32e7580 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, so that `python3.11` was Debian's 3.11.2. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. Commit b8f9cd6, which changes only tests, took 5 min 15 s in all with the usual PATH, where `python3.11` is a 3.11.7 shim, on the same 2 cores (610 tests and one listed miss).
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 25 s |
-| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and two benches) | 10 s |
-| pytest (516 tests and one listed miss; the ngspice probe of the core at five corners, the ladder at 64 codes, the tempsweep and psrr decks at tt and the structure check's planted layouts take most) | 36 s |
-| sign-off drc, lvs and pex, nine cells | 18, 23 and 23 s |
-| sign-off spec on the schematic: 55 tempsweep runs, 35 psrr runs and 10 loop runs | 75 s |
-| sign-off faults guard_ring_deleted and npn_ratio_4to1_vref (copy, build, then the structure check or the tempsweep runs) | 52 s |
+| installs (venv and the pinned packages) | 15 s |
+| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and six benches) | 7 s |
+| pytest (610 tests and one listed miss; the ngspice probe of the core and the block at five corners, the ladder at 64 codes, every bench's deck at tt and the structure check's planted layouts take most) | 59 s |
+| sign-off drc, lvs and pex, nine cells | 14, 13 and 13 s |
+| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep and 25 trimsweep runs | 145 s |
+| sign-off faults guard_ring_deleted, npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted (copy, build, then the structure check or 10 tempsweep, 15 startup and 20 trimsweep runs) | 81 s |
 | sign-off lock and rebuilt | under 1 s |
-| whole `.ci/run` | 3 min 22 s |
+| whole `.ci/run` | 5 min 9 s |
 
-One run of each bench at tt takes 2.0 s (tempsweep), 1.6 s (psrr) and 1.7 s (loop) on this machine. The extracted netlist is not built, so its time is not measured. The compensation study (`doc/compensation.md`) is not part of CI: it takes about 3 minutes on 4 threads for 90 runs, and its document is committed with its generator.
+One run of each bench at tt takes, on one thread of this machine with the library load included:
+
+| bench | one run | runs in the sign-off | ngspice time in the sign-off |
+|---|---|---|---|
+| tempsweep | 2.0 s | 55 | 110 s |
+| psrr | 1.6 s | 35 | 56 s |
+| loop | 1.7 s | 10 | 17 s |
+| startup | 3.7 s | 15 | 56 s |
+| linestep | 9.2 s | 5 | 46 s |
+| loadstep | 8.6 s | 5 | 43 s |
+| trimsweep | 2.1 s | 25 | 53 s |
+
+The 150 runs add up to about 380 s of ngspice time, which the spec check spreads over the two cores in 145 s.
+
+### Projection with the layout and 40 samples
+
+The extracted netlist is not built, so its run times are not measured, and the figures below are an estimate. It assumes that a run on the extracted netlist takes 1.5 times as long as on the schematic (the extractions of the eight cells that the block places hold 224 parasitic capacitors and no wire resistance beside the same devices), that the schematic items still run beside the extracted ones, and that one run of the trim bench, a temperature sweep with a code search, takes 4 s on the schematic.
+
+| step | now | projected |
+|---|---|---|
+| installs and build, with the block's layout | 22 s | 40 s |
+| pytest, with the trim bench's and the layout's tests | 59 s | 90 s |
+| drc, lvs and pex, with the block | 14 s | 60 s |
+| spec on the schematic | 145 s | 145 s |
+| spec on the extracted netlist (1.5 times the schematic's) | none | 220 s |
+| trim bench: 5 corners and 40 mismatch samples, on both netlists | none | 250 s |
+| faults, with the two TC entries, on the extracted netlist | 81 s | 150 s |
+| whole `.ci/run` on 2 cores | 5 min 9 s | about 16 min |
+
+This leaves the 60-minute limit of CI more than three times the projected time. The compensation study (`doc/compensation.md`) is not part of CI: it takes about 3 minutes on 4 threads for 90 runs, and its document is committed with its generator.
 
 ## Documents
 
