@@ -18,25 +18,36 @@ BUILD = ROOT / "build"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
+def figures_of(text):
+    """The figures that a run prints as name = number lines."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    return figures
+
+
+def run_deck(folder, lines, timeout=600):
+    """ngspice in batch on a deck of the given lines, in folder; its output, after it ran clean."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    # the kit's own set-up for ngspice
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=timeout)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert "Error" not in result.stdout, result.stdout[-2000:]
+    return result.stdout
+
+
 def run_bench(name, folder, extra=(), vdd=3.3):
     deck = (BUILD / "benches" / f"{name}.spice").read_text()
     header = [f"* {name} at tt, {vdd} V"] + kit.header("tt") + [f".param vdd={vdd}"]
     header += [f".include {BUILD / 'netlist' / cell}.spice" for cell in probe.BLOCK_CELLS]
     header += list(extra)
-    body = deck.replace(".end\n", "").rstrip() + "\n"
-    (folder / "deck.sp").write_text("\n".join(header) + "\n" + body + ".end\n")
-    # the kit's own set-up for ngspice
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert "Error" not in result.stdout, result.stdout[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures
+    body = deck.replace(".end\n", "").rstrip()
+    return figures_of(run_deck(folder, header + [body, ".end"]))
 
 
 def run_post(bench, folder=None, file=None):
@@ -47,12 +58,7 @@ def run_post(bench, folder=None, file=None):
         environment["SIGNOFF_DIR"] = str(folder)
     command = [sys.executable, "-m", f"refcells.brokaw.{bench}"] + ([str(file)] if file else [])
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match[1]] = float(match[2])
-    return result, figures
+    return result, figures_of(result.stdout)
 
 
 def table(path):

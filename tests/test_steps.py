@@ -1,6 +1,5 @@
 """The linestep and loadstep post scripts on hand-made waveforms, and both decks at tt against operating points."""
 
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,7 +7,7 @@ import pytest
 from refcells import kit
 from refcells.brokaw import linestep, loadstep, probe, steps, waveform
 from refcells.brokaw.waveform import WaveformError
-from test_benches import BUILD, FIGURE, ROOT, run_bench, run_post
+from test_benches import BUILD, FIGURE, run_bench, run_deck, run_post
 
 CASES = Path(__file__).parent / "cases"
 
@@ -138,32 +137,28 @@ def operating_points(folder, vdd, loads, settings, trim=None):
         lines += alter + ["op", "let point_vref = v(vref)", "let point_a = i(vbias_a)", "let point_b = i(vbias_b)",
                           "print point_vref point_a point_b"]
     lines += [".endc", ".end"]
-    (folder / "points.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "points.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120)
-    assert result.returncode == 0 and "Error" not in result.stdout, result.stdout[-2000:]
-    values = [FIGURE.match(line.strip()) for line in result.stdout.splitlines()]
+    output = run_deck(folder, lines, timeout=120)
+    values = [FIGURE.match(line.strip()) for line in output.splitlines()]
     values = [float(match[2]) for match in values if match and match[1].startswith("point_")]
-    assert len(values) == 3 * len(settings), result.stdout[-2000:]
+    assert len(values) == 3 * len(settings), output[-2000:]
     return [values[index:index + 3] for index in range(0, len(values), 3)]
+
+
+def bench_at_tt(bench, folder):
+    run_bench(bench, folder)
+    result, figures = post(bench, folder=folder)
+    assert result.returncode == 0, result.stderr
+    return figures, folder
 
 
 @pytest.fixture(scope="module")
 def line_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("linestep")
-    run_bench("linestep", folder)
-    result, figures = post("linestep", folder=folder)
-    assert result.returncode == 0, result.stderr
-    return figures, folder
+    return bench_at_tt("linestep", tmp_path_factory.mktemp("linestep"))
 
 
 @pytest.fixture(scope="module")
 def load_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("loadstep")
-    run_bench("loadstep", folder)
-    result, figures = post("loadstep", folder=folder)
-    assert result.returncode == 0, result.stderr
-    return figures, folder
+    return bench_at_tt("loadstep", tmp_path_factory.mktemp("loadstep"))
 
 
 def plateau_values(path, drive, names):

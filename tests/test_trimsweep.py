@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -7,7 +6,7 @@ import pytest
 from refcells import kit
 from refcells.brokaw import design as design_table
 from refcells.brokaw import hand, probe, trimsweep
-from test_benches import BUILD, run_bench, run_post
+from test_benches import BUILD, run_bench, run_deck, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -64,9 +63,9 @@ def test_just_past_the_limits(case, name, value, bound, above, tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("trimsweep_short.txt", "31 of 32 codes, missing 31"),
-    ("trimsweep_garbled.txt", "is not two numbers"),
-    (None, "cannot read the trim table"),
+    ("trimsweep_short.txt", "31 rows where codes 0 to 31 are expected, missing 31"),
+    ("trimsweep_garbled.txt", "not a number"),
+    (None, "no such waveform file"),
 ])
 def test_unreadable_table_fails(case, message, tmp_path):
     if case:
@@ -108,12 +107,7 @@ def plain_op(code, folder):
         ".endc",
         ".end",
     ]
-    folder.mkdir()
-    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    run_deck(folder, lines)
     words = (folder / "vref.txt").read_text().split()
     return float(words[-1])
 
