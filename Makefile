@@ -3,7 +3,9 @@ VENV ?= .venv
 PYTHON = $(VENV)/bin/python
 PIP_WHEEL = $(firstword $(wildcard /usr/share/python-wheels/pip-*.whl))
 MAGIC ?= magic
+# the kit's magicrc reads PDK_ROOT from the environment, so the default is exported
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD = build
 CELLS = npn_array npn_array_ring pfet_mirror pfet_mirror_ring res_string res_string_ring \

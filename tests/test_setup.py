@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -34,3 +35,16 @@ def test_refuses_a_missing_python(tmp_path):
 def test_refuses_a_python_that_prints_nothing(tmp_path):
     error = make_venv(tmp_path, fake_python(tmp_path, "python3.11", "exit 0"))
     assert "missing or broken" in error
+
+
+def test_builds_a_layout_without_pdk_root(tmp_path):
+    # the kit's magicrc falls back to a folder under HOME when PDK_ROOT is unset
+    env = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    env["HOME"] = str(tmp_path / "home")
+    build = tmp_path / "build"
+    gds = build / "gds" / "res_null.gds"
+    result = subprocess.run(["make", "-C", str(ROOT), f"BUILD={build}", str(gds)],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert gds.stat().st_size > 0
+    assert not (tmp_path / "home" / ".ciel").exists()
