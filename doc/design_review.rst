@@ -10,7 +10,9 @@ cores with the kit's models, without layout. Findings 9 and 10 come from a
 second review of the plan, made by reading alone with nothing simulated.
 Finding 11 was found while the NPN array was drawn, and its fix is covered by
 the sign-off run ``signoff run signoff/brokaw.toml``. Findings 12 to 14 come
-from a review of the second plan, by reading and short ngspice C-V runs.
+from a review of the second plan, by reading and short ngspice C-V runs, and
+findings 15 to 19 from a review of the third plan, by reading, with the figures
+of findings 15 and 16 from a ``signoff sim`` run made at that review.
 
 All five primitives are built, and the block's schematic
 (``xschem/brokaw.sch``) places them with its compensation. The NPN common-centroid array
@@ -172,10 +174,10 @@ its covering run exists and passes.
      - CI time table in the README, checked at each review.
      - Partly addressed. The README keeps the CI step times and each bench's
        time on the schematic. In ``.ci/run`` on a clean clone of commit
-       32e7580, held to 2 cores, the spec check ran its 150 runs of seven
-       benches in 145 s, the four faults took 81 s, and the whole run took
-       5 min 9 s. The time on the extracted netlist is not measured, because
-       the layout is not built. The README projects about 16 minutes for
+       1d93cf8, held to 2 cores, the spec check ran its 190 runs of seven
+       benches in 126 s, the four faults took 70 s, and the whole run took
+       4 min 21 s. The time on the extracted netlist is not measured, because
+       the layout is not built. The README projects about 15 minutes for
        the whole CI once the layout and the 40-sample trim runs exist, from
        an assumed 1.5 times the schematic's run time.
    * - 9
@@ -245,7 +247,8 @@ its covering run exists and passes.
      - Every ``[[fault]]`` entry, and the CI time table.
      - Fixed for the four faults planted so far (guard_ring_deleted,
        npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted),
-       which the sign-off run on commit 8e5c793 catches in 31 s.
+       which the sign-off run of ``.ci/run`` on a clean clone of commit
+       1d93cf8, held to 2 cores, catches in 70 s.
    * - 13
      - The TC faults and the pre-layout Monte Carlo were scheduled before
        their bench.
@@ -269,6 +272,60 @@ its covering run exists and passes.
        16/8 um present 3.27 to 4.28 pF, the least at fs_hot and 125 C.
        ``tests/test_compensation.py`` checks the reading against Cox W L
        from the model file's oxide within 10%.
+   * - 15
+     - A false operating point can void the trim bench, so a TC fault counts
+       as no catch and a clean run fails at random.
+     - high
+     - In the trim sweep under mismatch at tt, 125 C and 3.6 V, sample 14
+       reads vref 0.604 V at code 20, inside 0 V to the supply, so the
+       out-of-range retry misses it and the largest step reads 589 mV.
+     - A retry ladder of different methods, a check of each point against
+       0 V to the supply and its neighbours, and a post script that prints
+       failing figures with the reason instead of stopping.
+     - Trim bench test on the sample-14 case and on the 4:1 copy at ff_hot;
+       tempsweep on the same rule.
+     - Open. The sign-off run on commit 1d93cf8 reads the same false point
+       (trim_step_mc, 589.37 mV at sample 14); the trim bench is not built.
+   * - 16
+     - The trim step fails 4 mV at 125 C under mismatch, and no row held it.
+     - high
+     - The major carry is 3.31 mV at 125 C with a hand sigma of about
+       0.35 mV from unit mismatch, so 4 mV sits at about 1.9 sigma.
+     - The locked row trim_step_mc; the ladder sized so the 125 C step holds
+       4 mV at three sigma of the hand analysis.
+     - The trim_step_mc row; a hand-analysis test of the carry sigma.
+     - Open. The row is in the lock and in ``signoff/brokaw.limits.toml``;
+       the sign-off run on commit 1d93cf8 reads up to 4.21 mV on the valid
+       samples (sample 30), and the ladder is not resized yet.
+   * - 17
+     - The block's layout cannot be checked as a library cell while its rows
+       still judge the schematic.
+     - high
+     - Giving brokaw its GDS moves every row to the extracted netlist, where
+       the schematic-only patches of startup_disconnected and
+       trim_switch_shorted no longer reach.
+     - The layout step gives brokaw its GDS and the two faults their layout
+       sides together.
+     - A sign-off run with the block's GDS, every fault caught.
+     - Open. The block has no layout.
+   * - 18
+     - Nothing checked that the trim deck really steps temperature.
+     - medium
+     - A deck that sets each temperature where the setting does not take
+       effect reads a near-zero TC at the four outer corners.
+     - A test that the trim deck's mid-scale values equal tempsweep's DC
+       temperature curve at -40, 27 and 125 C within 0.05 mV, at ss_cold and
+       ff_hot.
+     - The trim bench's test.
+     - Open. The trim bench is not built.
+   * - 19
+     - The removed R2 unit could be one the trim absorbs.
+     - medium
+     - Taking a unit out of R2's parallel triple moves vref by about +18 mV,
+       inside the trim room, so tc_trimmed passes.
+     - r2_unit_removed takes one of R2's three series units.
+     - The r2_unit_removed fault.
+     - Open. The fault is not planted; it is on ``signoff/pending``.
 
 Follower base current (finding 1)
 ---------------------------------

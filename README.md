@@ -7,7 +7,15 @@ make test     # set-up, every view from source, pytest, then one sign-off run
 
 On first use both commands make `.venv` with `python3.11`, called by that name, and install the packages pinned in `pyproject.toml` into it. The venv is made again whenever `pyproject.toml` is newer than it, and every Python step of the build runs from it. The machine's EDA tools and the process kit are not installed by `make` (see Tools).
 
-refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives. The block is signed off over five process corners and mismatch on the extracted netlist.
+refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives.
+
+The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run of `.ci/run` on a clean clone of commit 1d93cf8 (`signoff run signoff/brokaw.toml`, last line SIGNOFF OPEN, so nothing is signed off; see CI time):
+
+- The block exists as a schematic only. It has no layout, so no row is judged on an extracted netlist, and every binding row stays on `signoff/pending`.
+- On the schematic, the rows vref_untrimmed_low, vref_untrimmed_high, trim_step, supply_current, psrr_1k and startup are met at every corner (see Figures).
+- trim_step_mc is missed on the schematic: the trim sweep at tt, 125 C and 3.6 V over the 40 samples reads up to 4.21 mV on the valid samples (sample 30) against 4 mV, and 589 mV at sample 14, where code 20 landed on a false operating point.
+- tc_trimmed, tc_trimmed_mc, trim_range and trim_range_mc are not measured, because the trim bench and the trim routine are not written, and model_tracking is not measured, because the Verilog-A model is not written.
+- The nine cells that the block places, and the NPN array bare, pass drc, lvs and pex (9 of 9 items each). Those checks leave out what the run's notes say: the antenna rules are not run, the density rules are not run (they run only on cells marked for them, and none is), and the extraction holds capacitances only, with no wire resistance.
 
 ## Primitives
 
@@ -19,7 +27,7 @@ refcells is a reference-and-bias layout kit for SKY130. The Python package `refc
 | resistor string | `refcells/primitives/res_string.py` | built; clean in drc, lvs and pex in its ring |
 | trim ladder | `refcells/primitives/trim_ladder.py` | built; clean in drc, lvs and pex in its ring |
 
-The block places four more cells, each an instance of a primitive above in its ring and each clean in drc, lvs and pex in its ring in the sign-off run (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN, 9 of 9 items in each of drc, lvs and pex):
+The block places four more cells, each an instance of a primitive above in its ring and each clean in drc, lvs and pex in its ring in the sign-off run (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN, 9 of 9 items in each of drc, lvs and pex). Here and in the table above, clean means without the antenna and density rules, which that run does not check, and on an extraction without wire resistance:
 
 | cell | primitive | what it holds |
 |---|---|---|
@@ -114,6 +122,34 @@ The block's sizes live once, in `refcells/brokaw/design.toml`, which `refcells/b
 
 The block is listed in `signoff/brokaw.toml` with no layout yet, so every row is judged on the schematic. `doc/hand_analysis.md` gives its operating point at each corner at -40, 27 and 125 C beside the hand values (within 2% on the currents, node voltages and base-current ratio).
 
+## Placing the block
+
+This section is for a designer who places `brokaw` in a larger circuit. The block is a schematic today (no layout), and every figure below is from the schematic, in the sign-off run on commit 1d93cf8 (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN). Where a figure depends on the resistors, note that ngspice applies no temperature coefficient to res_xhigh_po with the combined library, so a unit reads the same from -40 to 125 C.
+
+The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 to 125 C, the specification's. Every bench holds the trim inputs, vdd and vss at ideal sources, and loads vref with 2 pF (the loop bench with 0 and 10 pF).
+
+| pin | direction | level or load | what it carries |
+|---|---|---|---|
+| vdd | supply | 2.7 to 3.6 V | the supply of the core, the output stage, the start-up branch and the two bias outputs |
+| vss | ground | 0 V | ground, the bottom of the resistor string and the trim ladder, the substrate taps of every ring and the NPN dummies |
+| vref | output | about 1.22 V; benches load it with 2 pF, the loop bench with 0 and 10 pF; no DC load was simulated | the reference: 1.2186 to 1.2250 V untrimmed over -40 to 125 C at every corner and supply; output impedance 390 to 423 ohm at 1 kHz, so drive only a high-impedance input such as a buffer's or a comparator's |
+| trim[4:0] | input | 0 V or vdd | the trim code, trim[4] the most significant bit; each pin is the gate of an nfet_g5v0d10v5 switch and draws no DC current. A high bit closes its switch, shorts its segment of R2, and lowers vref. Mid-scale, code 16 (trim[4] high, the rest low), is the untrimmed part. Only levels at the rails were simulated; a level between them leaves the switch partly on |
+| ibias_a, ibias_b | output, current sourced from vdd | into a node held between 0.5 and 2.0 V; the tempsweep bench holds both at 1.0 V | two copies of the core's branch current, from single pfet_g5v0d10v5 devices with no cascode: the current changes by 3.8 to 7.5% from 0.5 to 2.0 V (stretch row bias_load_step, missed) |
+
+The trim step between adjacent codes is 2.50 mV at tt, 27 C and 3.3 V, over a range of 77.4 mV for the 32 codes (Trim-code sweep). The trim routine and the trim bench are not written yet, so no trimmed TC is measured; untrimmed, at mid-scale, the box TC over -40 to 125 C reads 21.5 to 23.3 ppm/C at the five corners and three supplies.
+
+The tempsweep bench prints ibias_27_ua, ibias_a's current at 27 C with its node at 1.0 V, and idd_max_ua, the most supply current over -40 to 125 C, which always falls at 125 C. ibias_b's device is the same size as ibias_a's and is held at the same 1.0 V, but no bench prints its current. The supply current includes both bias outputs.
+
+| corner | ibias_27_ua at 2.7 / 3.3 / 3.6 V | idd_max_ua at 2.7 / 3.3 / 3.6 V |
+|---|---|---|
+| tt | 3.97 / 4.06 / 4.10 | 26.9 / 27.7 / 28.1 |
+| ss_cold | 3.48 / 3.56 / 3.60 | 23.4 / 24.1 / 24.5 |
+| ff_hot | 4.56 / 4.66 / 4.71 | 31.5 / 32.4 / 32.9 |
+| fs_hot | 4.57 / 4.67 / 4.71 | 31.5 / 32.4 / 32.9 |
+| sf_cold | 3.47 / 3.56 / 3.60 | 23.4 / 24.1 / 24.4 |
+
+The specification's supply_current row (at most 60 uA) is read at 3.3 V; at 3.6 V the most is 32.9 uA, at fs_hot. The branch current, and so the bias outputs, is in the design proportional to absolute temperature (delta VBE over R1), but no bench prints the bias current at other temperatures.
+
 ## Compensation
 
 `doc/compensation.md`, written by `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md --workers 4` (about 3 minutes on 4 threads), compares five schemes at 18 sizes in all: an accumulation capacitor from c2 to vref, an inversion capacitor from vref to vdd, two nfet capacitors in series from c2 to vref with a resistor-held midpoint, an accumulation capacitor from c2 to vdd, and the first with a resistor in series. Each is run at the five corners, at 2.7 and 3.6 V, with 0 and 10 pF on vref, and its capacitance is read at its own bias from the kit's model at -40, 27 and 125 C. The chosen one is the smallest that keeps 45 degrees of phase margin everywhere and the specification's 45 dB of PSRR at 1 kHz: 12 fingers of 16/8 um behind one 0.69/20 um unit, with 50.3 degrees at worst (fs_hot, 2.7 V, 10 pF) in that study. The plain Miller capacitor needs 20 fingers for 45 degrees, and then its PSRR falls to 43.3 dB. The capacitors to vdd (b and d) never reach 45 degrees at the sizes tried, and the series pair reaches 37.4 degrees at 12978 um2.
@@ -205,6 +241,8 @@ pytest checks each figure that the sign-off takes from these benches against a s
 
 ## Listed misses
 
+A fault draw at review took 8 faults with a new seed from the block's schematic netlists and applied each to the ring netlist copy that reaches the decks. Its four survivors are listed below with the reason each survived. The draw is a score, not a gate; its script is not in this repository, and its figures are the review's, not rerun here.
+
 | miss | where | state |
 |---|---|---|
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
@@ -214,8 +252,13 @@ pytest checks each figure that the sign-off takes from these benches against a s
 | the loop bench finds the core's bases by the schematic's instance name xarray | `refcells/brokaw/loop_bench.py` | the extracted netlist will need them found another way |
 | the structure check does not look at the rings of res_bias, npn_startup, comp_cap and res_null | `refcells/checks/structure.py` | not extended to the block's four later cells |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
-| the trim sweep's retry catches a false operating point only where vref lies outside 0 V to the supply | `xschem/tb_trimsweep.sch` | a false point inside that range would read as a large step and fail the row, not pass it |
+| the trim sweep's retry catches a false operating point only where vref lies outside 0 V to the supply | `xschem/tb_trimsweep.sch` | it happened at sample 14 of trim_step_mc (tt, 125 C, 3.6 V), where code 20 read 0.604 V and the largest step 589 mV; such a point fails the row rather than passing it, and the trim issue solves each code from the nodeset |
+| trim_step_mc: the trim sweep at tt, 125 C and 3.6 V over the 40 samples reads up to 4.21 mV on the valid samples (sample 30) against 4 mV | row trim_step_mc, on `signoff/pending` | missed on the schematic; the nominal largest step is 3.311 mV, and ladder mismatch adds to the major carry. The trim issue resizes the ladder |
 | the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
+| one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V on the valid runs, inside 1.17 to 1.27 V, and the copy failed the run only through false operating points in the temperature sweep (vref at -3.8 V). The reading is about 30 mV low, inside the trim range, so the one-point trim is expected to absorb it; the trim bench's figures for it go here once that bench exists |
+| one of the twelve compensation-capacitor fingers removed, from the same draw | stretch row loop_phase_margin only | the worst phase margin falls from 50.4 to 46.4 degrees and PSRR and start-up do not change, so no binding row catches it |
+| one trim switch finger at L = 0.25 um, from the same draw | the simulator only | ngspice refuses it because the model has no bin for that length; no check of the project sees it, and DRC will once the block has a layout |
+| one ladder switch's body opened, from the same draw | none | no figure changes; the fault is benign |
 | a 0.9 V supply step in 1 us moves vref by 0.40 to 0.62 V, and a 1 us supply ramp takes vref to 2.1 to 2.7 V | line-step and start-up benches | no row bounds either; a block fed from vref must tolerate them |
 
 ## Structure check
@@ -255,7 +298,7 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 |---|---|
 | `make` | `make views`, then `signoff run signoff/brokaw.toml` |
 | `make test` | `make views`, pytest, then the same sign-off run; this is what `.ci/run` calls |
-| `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds every layout, netlist and symbol from source into `build/` and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
+| `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds from source into `build/` the GDS of the 16 cells of `refcells/build.py` (the NPN array, mirror, string and ladder, and the block's res_bias, npn_startup, comp_cap and res_null, each bare and in its ring; the block itself has no layout yet), their netlists and symbols, the block's netlist and symbol from `xschem/brokaw.sch`, and the six bench decks, and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
 | `make venv` | only the venv step |
 | `make symbols` | copies the built xschem symbols to `xschem/cells/`, where the sign-off's rebuilt check compares them |
 | `make hand` | runs the hand analysis, the ngspice probe of the core and the block's operating point with its start-up branch, and writes `doc/hand_analysis.md` |
@@ -283,32 +326,32 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit 32e7580 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, so that `python3.11` was Debian's 3.11.2. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. Commit b8f9cd6, which changes only tests, took 5 min 15 s in all with the usual PATH, where `python3.11` is a 3.11.7 shim, on the same 2 cores (610 tests and one listed miss).
+The times below come from `.ci/run` on a clean clone of commit 1d93cf8 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, so that `python3.11` was Debian's 3.11.2, and PDK_ROOT set to `/opt/pdk`. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The same commit, run at the same time on two other cores (`taskset -c 2,3`) with PDK_ROOT unset, took 4 min 15 s in all, with the same results. Neither clone had the shared lock folder beside it, so the sign-off's lock check printed N/A in both.
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 15 s |
-| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and six benches) | 7 s |
-| pytest (610 tests and one listed miss; the ngspice probe of the core and the block at five corners, the ladder at 64 codes, every bench's deck at tt and the structure check's planted layouts take most) | 59 s |
-| sign-off drc, lvs and pex, nine cells | 14, 13 and 13 s |
-| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep and 25 trimsweep runs | 145 s |
-| sign-off faults guard_ring_deleted, npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted (copy, build, then the structure check or 10 tempsweep, 15 startup and 20 trimsweep runs) | 81 s |
+| installs (venv and the pinned packages) | 14 s |
+| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and six benches) | 6 s |
+| pytest (620 tests and one listed miss; the ngspice probe of the core and the block at five corners, the ladder at 64 codes, every bench's deck at tt and the structure check's planted layouts take most) | 44 s |
+| sign-off drc, pex and lvs, nine cells | 9, 12 and 12 s |
+| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep and 65 trimsweep runs (40 of them the mismatch samples of trim_step_mc) | 126 s |
+| sign-off faults guard_ring_deleted, npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted (copy, build, then the structure check or 10 tempsweep, 15 startup and 20 trimsweep runs) | 70 s |
 | sign-off lock and rebuilt | under 1 s |
-| whole `.ci/run` | 5 min 9 s |
+| whole `.ci/run` | 4 min 21 s |
 
-One run of each bench at tt takes, on one thread of this machine with the library load included:
+One run of each bench at tt, from the decks that this sign-off wrote, took on one otherwise idle thread of this machine (`taskset -c 5`), with the library load included:
 
-| bench | one run | runs in the sign-off | ngspice time in the sign-off |
-|---|---|---|---|
-| tempsweep | 2.0 s | 55 | 110 s |
-| psrr | 1.6 s | 35 | 56 s |
-| loop | 1.7 s | 10 | 17 s |
-| startup | 3.7 s | 15 | 56 s |
-| linestep | 9.2 s | 5 | 46 s |
-| loadstep | 8.6 s | 5 | 43 s |
-| trimsweep | 2.1 s | 25 | 53 s |
+| bench | one run at tt | runs in the sign-off |
+|---|---|---|
+| tempsweep (3.3 V) | 1.1 s | 55 |
+| psrr | 1.0 s | 35 |
+| loop (no load) | 1.2 s | 10 |
+| startup (1 ms ramp) | 3.3 s | 15 |
+| linestep | 6.0 s | 5 |
+| loadstep | 6.4 s | 5 |
+| trimsweep (27 C, 3.3 V) | 1.4 s | 65 |
 
-The 150 runs add up to about 380 s of ngspice time, which the spec check spreads over the two cores in 145 s.
+Multiplied by the run counts, these single runs give about 310 s, more than the 252 core-seconds that the spec check had in its 126 s on two cores. The runs at the other corners, temperatures, supplies and samples were not timed one by one, so that sum is an estimate, not a measurement of the sign-off's ngspice time.
 
 ### Projection with the layout and 40 samples
 
@@ -316,14 +359,14 @@ The extracted netlist is not built, so its run times are not measured, and the f
 
 | step | now | projected |
 |---|---|---|
-| installs and build, with the block's layout | 22 s | 40 s |
-| pytest, with the trim bench's and the layout's tests | 59 s | 90 s |
-| drc, lvs and pex, with the block | 14 s | 60 s |
-| spec on the schematic | 145 s | 145 s |
-| spec on the extracted netlist (1.5 times the schematic's) | none | 220 s |
+| installs and build, with the block's layout | 20 s | 40 s |
+| pytest, with the trim bench's and the layout's tests | 44 s | 90 s |
+| drc, lvs and pex, with the block | 12 s | 60 s |
+| spec on the schematic, with trim_step_mc's 40 samples | 126 s | 126 s |
+| spec on the extracted netlist (1.5 times the schematic's) | none | 190 s |
 | trim bench: 5 corners and 40 mismatch samples, on both netlists | none | 250 s |
-| faults, with the two TC entries, on the extracted netlist | 81 s | 150 s |
-| whole `.ci/run` on 2 cores | 5 min 9 s | about 16 min |
+| faults, with the two TC entries, on the extracted netlist | 70 s | 150 s |
+| whole `.ci/run` on 2 cores | 4 min 21 s | about 15 min |
 
 This leaves the 60-minute limit of CI more than three times the projected time. The compensation study (`doc/compensation.md`) is not part of CI: it takes about 3 minutes on 4 threads for 90 runs, and its document is committed with its generator.
 
