@@ -13,11 +13,11 @@ CELLS = npn_array npn_array_ring pfet_mirror pfet_mirror_ring res_string res_str
 	comp_cap comp_cap_ring res_null res_null_ring
 SOURCES = $(wildcard refcells/*.py refcells/*/*.py) refcells/brokaw/design.toml
 XSCHEM ?= xschem
-BENCHES = tempsweep psrr startup linestep loadstep trimsweep
+BENCHES = tempsweep psrr startup linestep loadstep trimsweep trim
 # xschem needs $HOME/.xschem, and an undo store in memory so that parallel runs do not share one
 XSCHEM_RUN = mkdir -p "$$HOME/.xschem" && cd xschem && $(XSCHEM) -n -s -q --no_x --rcfile xschemrc
 
-.PHONY: all venv views symbols check-structure hand signoff test clean
+.PHONY: all venv views symbols check-structure hand signoff test clean mc
 .SECONDARY:
 
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
@@ -119,3 +119,20 @@ test: views venv
 
 clean:
 	rm -rf $(BUILD)
+
+# more mismatch samples than CI, in one signoff sim folder for each bench. signoff sim exits 1
+# when a sample misses its limit, which the table counts, so only a higher exit stops the loop.
+# A run that fails leaves its row out of values.csv, and refcells.mc stops on that.
+SAMPLES ?= 300
+MC_BENCHES ?= trim trimsweep tempsweep
+JOBS ?= $(shell nproc)
+
+mc: views
+	@mkdir -p $(BUILD)/mc
+	@for bench in $(MC_BENCHES); do \
+		echo "signoff sim signoff/brokaw.toml $$bench --schematic --samples $(SAMPLES) -j $(JOBS)"; \
+		signoff sim signoff/brokaw.toml $$bench --schematic --samples $(SAMPLES) -j $(JOBS) \
+			--out $(BUILD)/mc/brokaw.sim.$$bench > $(BUILD)/mc/$$bench.txt 2>&1; \
+		status=$$?; tail -n 12 $(BUILD)/mc/$$bench.txt; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) -m refcells.mc --samples $(SAMPLES) $(BUILD)/mc $(MC_BENCHES:%=$(BUILD)/mc/brokaw.sim.%)

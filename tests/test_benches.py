@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -12,9 +13,11 @@ import pytest
 
 from refcells import kit
 from refcells.brokaw import probe
+from refcells.brokaw import tempsweep as tempsweep_post
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
@@ -41,8 +44,9 @@ def run_deck(folder, lines, timeout=600):
     return result.stdout
 
 
-def run_bench(name, folder, extra=(), vdd=3.3):
-    deck = (BUILD / "benches" / f"{name}.spice").read_text()
+def run_bench(name, folder, extra=(), vdd=3.3, deck=None):
+    if deck is None:
+        deck = (BUILD / "benches" / f"{name}.spice").read_text()
     header = [f"* {name} at tt, {vdd} V"] + kit.header("tt") + [f".param vdd={vdd}"]
     header += [f".include {BUILD / 'netlist' / cell}.spice" for cell in probe.BLOCK_CELLS]
     header += list(extra)
@@ -72,7 +76,11 @@ def table(path):
 @pytest.fixture(scope="module")
 def tempsweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("tempsweep")
-    return run_bench("tempsweep", folder), folder
+    counts = run_bench("tempsweep", folder)
+    assert counts["solved_again"] == 0 and counts["false_points"] == 0
+    result, figures = run_post("tempsweep", folder)
+    assert result.returncode == 0, result.stderr
+    return figures, folder
 
 
 @pytest.fixture(scope="module")
@@ -87,16 +95,166 @@ def test_tempsweep_prints_every_figure(tempsweep):
         assert math.isfinite(figures[name]), name
 
 
-def test_tc_by_hand_from_the_swept_values(tempsweep):
+def test_figures_by_hand_from_the_swept_values(tempsweep):
     figures, folder = tempsweep
     data = table(folder / "tempsweep.txt")
-    temps, vref = data[:, 0], data[:, 1]
+    temps, vref, idd, ibias, state = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 34
+    assert not state.any()
     at_27 = np.interp(27.0, temps, vref)
     box = (vref.max() - vref.min()) / (at_27 * (temps[-1] - temps[0])) * 1e6
-    assert figures["tc_ppm"] == pytest.approx(box, abs=0.5)
+    assert figures["tc_ppm"] == pytest.approx(box, abs=1e-5)
     assert figures["vref_min_v"] == pytest.approx(vref.min(), abs=1e-6)
+    assert figures["vref_max_v"] == pytest.approx(vref.max(), abs=1e-6)
     assert figures["vref_27_v"] == pytest.approx(at_27, abs=1e-6)
+    assert figures["idd_max_ua"] == pytest.approx(idd.max(), abs=1e-6)
+    assert figures["ibias_27_ua"] == pytest.approx(np.interp(27.0, temps, ibias), abs=1e-6)
+
+
+def plain_vref(folder, temp, vdd=3.3):
+    """Vref of the block at mid-scale code and one temperature, in a deck of its own."""
+    lines = [f"brokaw at mid-scale, tt, {vdd} V, {temp} C"] + kit.header("tt")
+    lines += [f".include {path.resolve()}" for path in probe.block_paths(BUILD / "netlist")]
+    lines += [
+        "xdut vdd 0 vref vdd 0 0 0 0 ibias_a ibias_b brokaw",
+        f"vdd vdd 0 {vdd}",
+        f"vbias_a ibias_a 0 {probe.BIAS_LOAD_V}",
+        f"vbias_b ibias_b 0 {probe.BIAS_LOAD_V}",
+        f".temp {temp}",
+        ".option gminsteps=20 reltol=1e-5",
+        ".nodeset v(vref)=1.2",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "wrdata vref.txt v(vref)",
+        ".endc",
+        ".end",
+    ]
+    run_deck(folder, lines)
+    return float((folder / "vref.txt").read_text().split()[-1])
+
+
+def test_sweep_matches_plain_ops(tempsweep, tmp_path):
+    # both at reltol 1e-5, where the sweep and a separate deck agree to a few uV
+    _, folder = tempsweep
+    data = table(folder / "tempsweep.txt")
+    for temp in (-40, 50, 125):
+        row = int(np.argmin(abs(data[:, 0] - temp)))
+        assert data[row, 0] == temp
+        assert data[row, 1] == pytest.approx(plain_vref(tmp_path / f"at{temp}", temp), abs=0.05e-3), f"{temp} C"
+
+
+def test_false_points_of_the_sweep_are_solved_again(tempsweep, tmp_path):
+    _, folder = tempsweep
+    deck = (BUILD / "benches" / "tempsweep.spice").read_text()
+    checks = "* check each point against"
+    assert checks in deck
+    deck = deck.replace(checks, "let vrefs[10] = -3.8\nlet vrefs[11] = 0.604\nlet vrefs[33] = 1.1\n" + checks)
+    counts = run_bench("tempsweep", tmp_path, deck=deck)
+    assert counts["solved_again"] == 3 and counts["false_points"] == 0
+    clean, again = table(folder / "tempsweep.txt"), table(tmp_path / "tempsweep.txt")
+    assert list(again[:, 4]) == [1 if row in (10, 11, 33) else 0 for row in range(34)]
+    assert again[:, 1] == pytest.approx(clean[:, 1], abs=0.05e-3)
+    assert again[:, 2] == pytest.approx(clean[:, 2], rel=1e-4)
+    assert again[:, 3] == pytest.approx(clean[:, 3], rel=1e-4)
+
+
+def test_false_point_fails_the_figures(tmp_path):
+    # every method of the ladder reads 90 C half a volt low, so it stays off its neighbours
+    deck = (BUILD / "benches" / "tempsweep.spice").read_text()
+    checks = "* check each point against"
+    ladder = [("let vrefs[k] = v(vref)\n", "let vrefs[k] = v(vref) - 0.5 * (k = 26)\n"),
+              ("let vrefs[k] = v(vref)[last]\n", "let vrefs[k] = v(vref)[last] - 0.5 * (k = 26)\n")]
+    deck = deck.replace(checks, "let vrefs[26] = 0.604\n" + checks)
+    for old, new in ladder:
+        assert old in deck
+        deck = deck.replace(old, new)
+    counts = run_bench("tempsweep", tmp_path, deck=deck)
+    assert counts["false_points"] == 1
+    result, figures = run_post("tempsweep", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == tempsweep_post.FAILING
+    assert "90 C stayed false after three methods" in result.stdout
+
+
+# tempsweep post script on written tables
+
+def tempsweep_case(name, folder):
+    shutil.copy(CASES / "tempsweep" / name, folder / tempsweep_post.TABLE)
+    return run_post("tempsweep", folder)
+
+
+def test_tempsweep_post_by_hand(tmp_path):
+    # vref = 1.2 V - 0.2 uV/C2 * (T - 45 C)^2, idd rising 18 to 27.9 uA and ibias 14 nA/C from 3.08 uA
+    result, figures = tempsweep_case("bow.txt", tmp_path)
+    assert result.returncode == 0, result.stderr
+    at_27 = 1.19992 + 0.4 * (1.199955 - 1.19992)
+    assert figures["vref_min_v"] == pytest.approx(1.198555, abs=1e-6)
+    assert figures["vref_max_v"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["vref_27_v"] == pytest.approx(at_27, abs=1e-6)
+    assert figures["tc_ppm"] == pytest.approx(0.001445 / (at_27 * 165) * 1e6, abs=1e-5)
+    assert figures["idd_max_ua"] == pytest.approx(27.9, abs=1e-6)
+    assert figures["ibias_27_ua"] == pytest.approx(4.018, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, name, value, bound, above", [
+    ("min_11699.txt", "vref_min_v", 1.1699, 1.17, False),
+    ("min_11701.txt", "vref_min_v", 1.1701, 1.17, True),
+    ("max_12701.txt", "vref_max_v", 1.2701, 1.27, True),
+    ("max_12699.txt", "vref_max_v", 1.2699, 1.27, False),
+    ("idd_6001.txt", "idd_max_ua", 60.01, 60, True),
+    ("idd_5999.txt", "idd_max_ua", 59.99, 60, False),
+])
+def test_tempsweep_just_past_the_limits(case, name, value, bound, above, tmp_path):
+    result, figures = tempsweep_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures[name] == pytest.approx(value, abs=1e-6)
+    assert (figures[name] > bound) == above
+
+
+@pytest.mark.parametrize("case, temp", [
+    ("false_point.txt", 90),
+    ("off_neighbours.txt", 90),
+    ("below_zero.txt", 90),
+    ("end_off_by_20p5mv.txt", 125),
+])
+def test_tempsweep_untrusted_point_fails_the_figures(case, temp, tmp_path):
+    result, figures = tempsweep_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == tempsweep_post.FAILING
+    reasons = [line for line in result.stdout.splitlines() if line.startswith("tempsweep:")]
+    assert any(f"{temp} C " in line for line in reasons), result.stdout
+    assert all("=" not in line for line in reasons)
+    assert figures["vref_min_v"] < 1.17 and figures["vref_max_v"] > 1.27 and figures["idd_max_ua"] > 60
+
+
+def test_tempsweep_point_inside_the_tolerance_is_read(tmp_path):
+    result, figures = tempsweep_case("end_off_by_19p5mv.txt", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "tempsweep:" not in result.stdout
+    assert figures["vref_max_v"] == pytest.approx(1.2 - 2e-7 * 80 ** 2 + 0.0195, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short.txt", "33 rows from -40 to 120 C"),
+    ("garbled.txt", "not a number"),
+    ("bad_state.txt", "state 0.5 in row 27"),
+    (None, "no such waveform file"),
+])
+def test_tempsweep_unreadable_table_fails(case, message, tmp_path):
+    if case:
+        result, figures = tempsweep_case(case, tmp_path)
+    else:
+        result, figures = run_post("tempsweep", tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert message in result.stderr
+
+
+def test_tempsweep_no_run_folder_fails():
+    result, figures = run_post("tempsweep")
+    assert result.returncode != 0
+    assert not figures and "=" not in result.stdout
 
 
 def test_bias_current_by_hand(tempsweep):

@@ -9,9 +9,10 @@ from refcells.brokaw import hand, probe, trimsweep
 from test_benches import BUILD, run_bench, run_deck, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+CASES = ROOT / "tests" / "cases" / "trimsweep"
 VDD = 3.3
 CHECKED_CODES = (0, 1, 15, 16, 31)
+CHECKS = "* check each code against"
 
 
 def post(folder):
@@ -26,10 +27,10 @@ def post_case(name, folder):
 # post script on written tables
 
 @pytest.mark.parametrize("case, step_max, step_min, span", [
-    ("trimsweep_backward_first.txt", 3.2, -3.2, 72.3),
-    ("trimsweep_backward_last.txt", 3.2, -3.2, 72.3),
-    ("trimsweep_double_first.txt", 5.0, 2.5, 81.0),
-    ("trimsweep_double_last.txt", 5.0, 2.5, 81.0),
+    ("backward_first.txt", 3.2, -3.2, 72.3),
+    ("backward_last.txt", 3.2, -3.2, 72.3),
+    ("double_first.txt", 5.0, 2.5, 81.0),
+    ("double_last.txt", 5.0, 2.5, 81.0),
 ])
 def test_figures_by_hand(case, step_max, step_min, span, tmp_path):
     # 2.5 mV steps, with a step backwards (vref rises 3.2 mV) or a double step (5.0 mV) placed
@@ -43,17 +44,17 @@ def test_figures_by_hand(case, step_max, step_min, span, tmp_path):
 
 def test_rising_sweep_reads_negative(tmp_path):
     # a higher code must lower vref, so a sweep rising 2.5 mV a code runs backwards throughout
-    result, figures = post_case("trimsweep_rising.txt", tmp_path)
+    result, figures = post_case("rising.txt", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["step_min_mv"] == pytest.approx(-2.5, abs=1e-4)
     assert figures["step_max_mv"] == pytest.approx(2.5, abs=1e-4)
 
 
 @pytest.mark.parametrize("case, name, value, bound, above", [
-    ("trimsweep_step_4001.txt", "step_max_mv", 4.001, 4.0, True),
-    ("trimsweep_step_3999.txt", "step_max_mv", 3.999, 4.0, False),
-    ("trimsweep_min_0499.txt", "step_min_mv", 0.499, 0.5, False),
-    ("trimsweep_min_0501.txt", "step_min_mv", 0.501, 0.5, True),
+    ("step_4001.txt", "step_max_mv", 4.001, 4.0, True),
+    ("step_3999.txt", "step_max_mv", 3.999, 4.0, False),
+    ("min_0499.txt", "step_min_mv", 0.499, 0.5, False),
+    ("min_0501.txt", "step_min_mv", 0.501, 0.5, True),
 ])
 def test_just_past_the_limits(case, name, value, bound, above, tmp_path):
     result, figures = post_case(case, tmp_path)
@@ -63,8 +64,10 @@ def test_just_past_the_limits(case, name, value, bound, above, tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("trimsweep_short.txt", "31 rows where codes 0 to 31 are expected, missing 31"),
-    ("trimsweep_garbled.txt", "not a number"),
+    ("short.txt", "31 rows where codes 0 to 31 are expected, missing 31"),
+    ("garbled.txt", "not a number"),
+    ("bad_state.txt", "state 3 in row 21"),
+    ("no_state.txt", "no column state, supply"),
     (None, "no such waveform file"),
 ])
 def test_unreadable_table_fails(case, message, tmp_path):
@@ -81,6 +84,37 @@ def test_no_run_folder_fails():
     result, figures = run_post("trimsweep")
     assert result.returncode != 0
     assert not figures and "=" not in result.stdout
+
+
+@pytest.mark.parametrize("case, code", [
+    ("false_point.txt", 20),
+    ("off_neighbours.txt", 20),
+    ("below_zero.txt", 20),
+    ("above_supply.txt", 20),
+    ("off_by_20p5mv.txt", 20),
+    ("end_off_by_20p5mv.txt", 31),
+])
+def test_untrusted_point_fails_the_figures(case, code, tmp_path):
+    # the run itself stands, so the rows fail on the figures rather than on a void run
+    result, figures = post_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == trimsweep.FAILING
+    reasons = [line for line in result.stdout.splitlines() if line.startswith("trimsweep:")]
+    assert any(f"code {code} " in line for line in reasons), result.stdout
+    assert all("=" not in line for line in reasons)
+    assert figures["step_max_mv"] > 4 and figures["step_min_mv"] < 0.5
+
+
+@pytest.mark.parametrize("case, step_max, step_min", [
+    ("off_by_19p5mv.txt", 22.0, -17.0),
+    ("solved_again.txt", 2.5, 2.5),
+])
+def test_point_inside_the_tolerance_is_read(case, step_max, step_min, tmp_path):
+    result, figures = post_case(case, tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "trimsweep:" not in result.stdout
+    assert figures["step_max_mv"] == pytest.approx(step_max, abs=1e-4)
+    assert figures["step_min_mv"] == pytest.approx(step_min, abs=1e-4)
 
 
 # the deck at tt against plain operating points
@@ -115,8 +149,9 @@ def plain_op(code, folder):
 @pytest.fixture(scope="module")
 def sweep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("trimsweep")
-    run_bench("trimsweep", folder, vdd=VDD)
-    return trimsweep.read(folder / trimsweep.TABLE), folder
+    counts = run_bench("trimsweep", folder, vdd=VDD)
+    assert counts["solved_again"] == 0 and counts["false_points"] == 0
+    return trimsweep.read(folder / trimsweep.TABLE)["vref"], folder
 
 
 @pytest.fixture(scope="module")
@@ -149,3 +184,40 @@ def test_post_on_the_sweep(sweep):
     assert figures["step_max_mv"] == pytest.approx(max(abs(change) for change in changes), abs=1e-4)
     assert figures["step_min_mv"] == pytest.approx(min(-change for change in changes), abs=1e-4)
     assert 2.0 < figures["step_min_mv"] <= figures["step_max_mv"] < 3.0
+
+
+# the deck's own checks, on a code set off by hand
+
+def poked(changes=(), ladder=()):
+    deck = (BUILD / "benches" / "trimsweep.spice").read_text()
+    assert CHECKS in deck
+    deck = deck.replace(CHECKS, "".join(f"{line}\n" for line in changes) + CHECKS)
+    for old, new in ladder:
+        assert old in deck
+        deck = deck.replace(old, new)
+    return deck
+
+
+def test_false_code_is_solved_again(sweep, tmp_path):
+    values, _ = sweep
+    counts = run_bench("trimsweep", tmp_path, vdd=VDD, deck=poked(["let vrefs[20] = 0.604"]))
+    assert counts["solved_again"] == 1 and counts["false_points"] == 0
+    again = trimsweep.read(tmp_path / trimsweep.TABLE)
+    assert again["state"][20] == trimsweep.SOLVED_AGAIN
+    assert again["vref"][20] == pytest.approx(values[20], abs=0.05e-3)
+    result, figures = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["step_max_mv"] < 3.0
+
+
+def test_code_that_stays_false_fails_the_figures(tmp_path):
+    # every method of the ladder reads code 20 half a volt low, so it stays off its neighbours
+    ladder = [("let vrefs[n] = v(vref)\n", "let vrefs[n] = v(vref) - 0.5 * (n = 20)\n"),
+              ("let vrefs[n] = v(vref)[last]\n", "let vrefs[n] = v(vref)[last] - 0.5 * (n = 20)\n")]
+    counts = run_bench("trimsweep", tmp_path, vdd=VDD, deck=poked(["let vrefs[20] = 0.604"], ladder))
+    assert counts["false_points"] == 1
+    assert trimsweep.read(tmp_path / trimsweep.TABLE)["state"][20] == trimsweep.FALSE
+    result, figures = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == trimsweep.FAILING
+    assert "code 20 stayed false after three methods" in result.stdout

@@ -47,50 +47,201 @@ C {code_shown.sym} -400 360 0 0 {name=control only_toplevel=false value="
 .param cload=2p
 * at the default reltol of 1e-3, vref at tt was up to 0.43 mV away from a run at 1e-6, a sixth
 * of a step, so the sweep runs at 1e-5 (0.001 mV away)
-.option gminsteps=20 itl1=500 itl2=500 reltol=1e-5
+* 1 Tohm from each node to ground, as in the trim and temperature benches, where Newton's first
+* steps from the nodeset overflowed the resistor model's power term without it
+.option gminsteps=20 itl1=500 itl2=500 reltol=1e-5 rshunt=1e12
 .nodeset v(vref)=1.2
 .control
 set num_threads=1
-let codes = vector(32) * 0 - 1
-let vrefs = vector(32)
-let high = 0
+
+* vectors that live across analyses are made first, in the const plot
+let codes = vector(32)
+let vrefs = vector(32) * 0
+let states = vector(32) * 0
+let tries = vector(32) * 0
+let kept = vector(32) * 0
+let supplies = vector(32) * 0
+let high = @vvdd[dc]
+let tolerance = 0.02
+let limit = 200
 let n = 0
+let k = 0
+let value = 0
+let total = 0
+let count = 0
+let deviation = 0
+let worst = 0
+let worst_point = -1
+let rounds = 0
+let method = 0
+let last = 0
+let solved_again = 0
+let false_points = 0
 
-* logic high is the supply, read from a first op at mid-scale
-op
-let high = v(vdd)
-
-* every code, trim[0] the least significant bit
+* every code from the nodeset, trim[0] the least significant bit
+* an op that follows another code starts from its solution and can land on a false one, so each
+* code is reset first (the mismatch draw stays, options and alters do not)
+* gmin stepping from the start, because plain Newton from the nodeset sent code 30 of mismatch
+* samples 30 and 36 (tt, 125 C, 3.6 V) far enough off to overflow the resistor body model, and
+* the error that ngspice prints then voids the run
 while n < 32
+  reset
   alter vtrim0 dc = high * (n % 2)
   alter vtrim1 dc = high * (floor(n / 2) % 2)
   alter vtrim2 dc = high * (floor(n / 4) % 2)
   alter vtrim3 dc = high * (floor(n / 8) % 2)
   alter vtrim4 dc = high * (floor(n / 16) % 2)
+  option noopiter gminsteps=20
   op
-
-  * at code 29 of fs_hot (125 C, 2.7 V) and sf_cold (125 C, 3.6 V) the op settled on a false
-  * solution (vref at -4.7 V and -2.9 V, tens of volts across the string resistors). A vref outside
-  * 0 V to the supply is solved again by gmin stepping alone, which found the true one there.
-  let now = v(vref)
-  if (now < 0) | (now > high)
-    echo code $&n solved again by gmin stepping
-    option noopiter
-    op
-    option noopiter=0
-  end
-  let vrefs[n] = v(vref)
-  let codes[n] = n
+  let value = v(vref)
+  setplot const
+  destroy all
+  let vrefs[n] = value
   let n = n + 1
 end
+
+* check each code against 0 V to the supply and against its neighbours in code
+* the worst code past the tolerance is solved again by gmin stepping, then by source stepping, then
+* by a transient from its operating point with the supply held; after all three it stays false
+while rounds < limit
+  let worst = 0
+  let worst_point = -1
+
+  * a false point and one outside 0 V to the supply are left out of their neighbours' means
+  let k = 0
+  while k < 32
+    let kept[k] = 0
+    if states[k] < 2
+      let kept[k] = 1
+      if (vrefs[k] < 0) | (vrefs[k] > high)
+        let kept[k] = 0
+      end
+    end
+    let k = k + 1
+  end
+
+  let k = 0
+  while k < 32
+    let deviation = 0
+    let value = vrefs[k]
+    if states[k] < 2
+      if (value < 0) | (value > high)
+        let deviation = 10
+      else
+        let total = 0
+        let count = 0
+        if k > 0
+          if kept[k - 1] > 0
+            let total = total + vrefs[k - 1]
+            let count = count + 1
+          end
+        end
+        if k < 31
+          if kept[k + 1] > 0
+            let total = total + vrefs[k + 1]
+            let count = count + 1
+          end
+        end
+        if count > 0
+          let deviation = abs(value - total / count)
+        end
+        * at the ends, the line through the two nearest codes, so that a steep slope is no suspect
+        if k = 0
+          if (kept[1] > 0) & (kept[2] > 0)
+            let deviation = abs(value - 2 * vrefs[1] + vrefs[2])
+          end
+        end
+        if k = 31
+          if (kept[30] > 0) & (kept[29] > 0)
+            let deviation = abs(value - 2 * vrefs[30] + vrefs[29])
+          end
+        end
+      end
+    end
+    if deviation > worst
+      let worst = deviation
+      let worst_point = k
+    end
+    let k = k + 1
+  end
+  if worst <= tolerance
+    break
+  end
+
+  let n = worst_point
+  let value = vrefs[n]
+  if tries[n] >= 3
+    let states[n] = 2
+    echo code $&n stayed false after three methods at $&value V
+  else
+    let method = tries[n] + 1
+    let tries[n] = method
+    let states[n] = 1
+    reset
+    alter vtrim0 dc = high * (n % 2)
+    alter vtrim1 dc = high * (floor(n / 2) % 2)
+    alter vtrim2 dc = high * (floor(n / 4) % 2)
+    alter vtrim3 dc = high * (floor(n / 8) % 2)
+    alter vtrim4 dc = high * (floor(n / 16) % 2)
+    if method = 1
+      echo code $&n read $&value V and is solved again by gmin stepping
+      option noopiter gminsteps=20
+      op
+      let vrefs[n] = v(vref)
+      setplot const
+      destroy all
+    end
+    if method = 2
+      echo code $&n read $&value V and is solved again by source stepping
+      option noopiter gminsteps=0
+      op
+      let vrefs[n] = v(vref)
+      setplot const
+      destroy all
+    end
+    if method = 3
+      echo code $&n read $&value V and is run for 20 us from its operating point
+      option noopiter=0 gminsteps=20
+      op
+      tran 0.1u 20u
+      let last = length(v(vref)) - 1
+      let vrefs[n] = v(vref)[last]
+      setplot const
+      destroy all
+    end
+    option noopiter=0 gminsteps=20
+  end
+  let rounds = rounds + 1
+end
+if worst > tolerance
+  echo checks stopped after $&limit rounds with codes still off their neighbours
+end
+
+* counts, and the columns of the table
+let k = 0
+while k < 32
+  let codes[k] = k
+  let supplies[k] = high
+  if states[k] = 1
+    let solved_again = solved_again + 1
+  end
+  if states[k] = 2
+    let false_points = false_points + 1
+  end
+  let k = k + 1
+end
+echo solved_again = $&solved_again
+echo false_points = $&false_points
 
 * one table, code as its scale
 setplot new
 let code = const.codes
 let vref = const.vrefs
+let state = const.states
+let supply = const.supplies
 setscale code
 set wr_vecnames
 set wr_singlescale
-wrdata trimsweep.txt vref
+wrdata trimsweep.txt vref state supply
 .endc
 "}

@@ -19,6 +19,7 @@ SCHEMA = {
     "startup": {"pattern": str},
     "compensation": {"capacitor_fingers": int, "finger_width": float, "length": float,
                      "nulling_unit_width": float, "nulling_unit_length": float},
+    "trim": {"run": str, "target_v": float, "target_code": float, "least_tc_ppm": float, "vref_27_v": [float]},
 }
 BITS = 5
 
@@ -48,6 +49,7 @@ class Design:
     bias: Section
     startup: Section
     compensation: Section
+    trim: Section
     path: Path
 
 

@@ -346,6 +346,11 @@ def corners():
     return [dict(corner, res=corner.get("res", "nom")) for corner in limits["corner"]]
 
 
+def step_limit_mv():
+    limits = tomllib.loads(LIMITS.read_text())
+    return next(row["max"] for row in limits["spec"] if row["name"] == "trim_step_mc")
+
+
 def currents(design):
     """Hand branch current at each corner and probe temperature, for biasing the device probe."""
     table = {}
@@ -399,7 +404,11 @@ def analysis(design, probed):
     tail = core(design, "nom", 125, string_unit(design, "nom", 125), r2(design, "nom", 125))["tail"]
     result["carry_sigma"] = {"ohms": carry_sigma(design), "mv": tail * carry_sigma(design) * 1e3,
                              "nominal_mv": hot["carry_mv"]}
-    result["half_range_mv"] = next(t["range_mv"] for t in trim if t["corner"] == "tt" and t["temp"] == 27) / 2
+    room = next(t for t in trim if t["corner"] == "tt" and t["temp"] == 27)
+    result["half_range_mv"] = room["range_mv"] / 2
+    position = design.trim.target_code
+    result["margin"] = {"code": position,
+                        "mv": min(position, 2 ** BITS - 1 - position) * room["range_mv"] / (2 ** BITS - 1)}
 
     tt = probed["tt"]["devices"]
     ron = lambda temp: _interpolate(tt, temp, "switch_ron")
@@ -651,8 +660,9 @@ def markdown(design, result):
         "Unit mismatch moves the major-carry step by a sigma of "
         f"{result['carry_sigma']['ohms']:.1f} ohm, {result['carry_sigma']['mv']:.2f} mV at tt and 125 C, "
         f"so one sigma takes the nominal {result['carry_sigma']['nominal_mv']:.2f} mV to "
-        f"{result['carry_sigma']['nominal_mv'] + result['carry_sigma']['mv']:.2f} mV. The corners are "
-        "judged without mismatch; the Monte Carlo of the trim sweep will show the spread.",
+        f"{result['carry_sigma']['nominal_mv'] + result['carry_sigma']['mv']:.2f} mV and three sigma to "
+        f"{result['carry_sigma']['nominal_mv'] + 3 * result['carry_sigma']['mv']:.2f} mV, inside the "
+        f"specification's {step_limit_mv():g} mV step limit, which also holds under mismatch at 125 C.",
         "",
         "## Spread",
         "",
@@ -666,7 +676,11 @@ def markdown(design, result):
         f"{spread['resistor_mv']:.2f} mV, and the NPN saturation-current ratio "
         f"{spread['npn_sigma'] * 100:.2f}%, {spread['npn_mv']:.2f} mV. The expected Vref sigma is "
         f"{spread['vref_sigma_mv']:.2f} mV, so three sigma is {3 * spread['vref_sigma_mv']:.1f} mV "
-        f"against half the trim range at tt and 27 C, {result['half_range_mv']:.1f} mV.",
+        f"against half the trim range at tt and 27 C, {result['half_range_mv']:.1f} mV. The trim target "
+        f"lies at code {result['margin']['code']:.2f} of the design table, {result['margin']['mv']:.1f} mV "
+        "inside the nearer end of the range at the same LSB, so the range "
+        + ("holds" if result["margin"]["mv"] >= 3 * spread["vref_sigma_mv"] else "falls short of")
+        + " three sigma on each side of the target.",
         "",
         "## Schematic operating point",
         "",

@@ -46,3 +46,17 @@ finger_width = 16.0
 length = 8.0
 nulling_unit_width = 0.69
 nulling_unit_length = 20.0
+
+[trim]
+# written by python -m refcells.brokaw.trimtable: the trim deck on the typical part (tt, 3.3 V, no mismatch),
+# the target being the 27 C vref of least box TC over -40 to 125 C between codes
+run = "python -m refcells.brokaw.trimtable, trim deck at tt, 3.3 V"
+target_v = 1.217895
+target_code = 15.95
+least_tc_ppm = 13.356
+vref_27_v = [
+    1.252140, 1.249994, 1.247847, 1.245701, 1.243554, 1.241407, 1.239260, 1.237114,
+    1.234966, 1.232819, 1.230673, 1.228526, 1.226379, 1.224232, 1.222085, 1.219938,
+    1.217787, 1.215640, 1.213493, 1.211346, 1.209199, 1.207052, 1.204904, 1.202757,
+    1.200609, 1.198462, 1.196315, 1.194167, 1.192020, 1.189872, 1.187725, 1.185577,
+]

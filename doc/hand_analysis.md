@@ -32,39 +32,39 @@ NF = 1.0394 (tnf1 = 4.208e-05), XTI = 1.0713, EG = 1.188 eV, TBF1 = 0.00776, TBF
 
 R1 is one string unit (1.41 x 9.5 um, 14081 ohm at tt), which sets the branch current to delta VBE / R1. The least box TC from -40 to 125 C at tt comes at R2 = 4.183 R1 (14.6 ppm/C, Vref 1223.2 mV at 27 C), with no temperature coefficient on the body. With the coefficient that the model file states, it would come at R2 = 3.976 R1 (6.6 ppm/C, Vref 1200.2 mV).
 
-The ladder at mid-scale (code 16: bits 0 to 3 in the path, bit 4's switch on) is 4794 ohm, so R2's fixed part must be 3.843 units. The nearest split of whole units and at most two parallel groups is 3 units in series with parallel groups of 2, 3 (-0.0092 units). The design table has 3 units with groups of 2, 3, 3.833 units, so R2 = 4.174 R1 at mid-scale.
+The ladder at mid-scale (code 16: bits 0 to 3 in the path, bit 4's switch on) is 4133 ohm, so R2's fixed part must be 3.890 units. The nearest split of whole units and at most two parallel groups is 3 units in series with parallel groups of 2, 3 (-0.0562 units). The design table has 3 units with groups of 2, 3, 3.833 units, so R2 = 4.127 R1 at mid-scale.
 
 ## Trim
 
-The ladder unit is 5.73 x 3.5 um (1265.9 ohm). Its five segments, least significant first, are 4 in parallel, 2 in parallel, one unit, 2 in series, 4 in series, so the LSB is 316.5 ohm. A set bit turns its switch on and shorts its segment, so Vref falls as the code rises. The switches are nfet_g5v0d10v5 fingers of 15/0.5 um, 48, 24, 12, 6, 3 for bits 0 to 4, so each closed switch is the same fraction of its segment and the binary weights hold. A closed switch only lowers each step by that fraction, so the step bound holds at any supply. The fraction and its drift with temperature set the TC that the switches add. The bypass arrangement, with a constant number of switches in the path, was set aside because it needs complementary trim inputs, which no primitive draws.
+The ladder unit is 5.73 x 3 um (1089.7 ohm). Its five segments, least significant first, are 4 in parallel, 2 in parallel, one unit, 2 in series, 4 in series, so the LSB is 272.4 ohm. A set bit turns its switch on and shorts its segment, so Vref falls as the code rises. The switches are nfet_g5v0d10v5 fingers of 15/0.5 um, 48, 24, 12, 6, 3 for bits 0 to 4, so each closed switch is the same fraction of its segment and the binary weights hold. A closed switch only lowers each step by that fraction, so the step bound holds at any supply. The fraction and its drift with temperature set the TC that the switches add. The bypass arrangement, with a constant number of switches in the path, was set aside because it needs complementary trim inputs, which no primitive draws.
 
-The largest finger resistance is 232.3 ohm (fs_hot, 125 C), where each closed switch is 1.81% of its segment. In the layout the units stand in the order 4403012103044 (the segment of each unit from the west), so every segment is centred on the row, and each switch is one generated device with a p-tap guard ring of its own, which keeps every point of its fingers within 15 um of a tap (LU.2).
+The largest finger resistance is 232.3 ohm (fs_hot, 125 C), where each closed switch is 2.10% of its segment. In the layout the units stand in the order 4403012103044 (the segment of each unit from the west), so every segment is centred on the row, and each switch is one generated device with a p-tap guard ring of its own, which keeps every point of its fingers within 15 um of a tap (LU.2).
 
 | corner | temp (C) | switch finger (ohm) | LSB (mV) | largest step (mV) | major carry (mV) | range (mV) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 112.9 | 1.933 | 1.933 | 1.933 | 59.9 |
-| tt | 27 | 140.6 | 2.495 | 2.495 | 2.495 | 77.4 |
-| tt | 125 | 188.4 | 3.284 | 3.284 | 3.284 | 101.8 |
-| ss_cold | -40 | 134.9 | 1.929 | 1.929 | 1.929 | 59.8 |
-| ss_cold | 27 | 170.6 | 2.490 | 2.490 | 2.490 | 77.2 |
-| ss_cold | 125 | 231.2 | 3.277 | 3.277 | 3.277 | 101.6 |
-| ff_hot | -40 | 104.4 | 1.939 | 1.939 | 1.939 | 60.1 |
-| ff_hot | 27 | 128.6 | 2.500 | 2.500 | 2.500 | 77.5 |
-| ff_hot | 125 | 170.8 | 3.287 | 3.287 | 3.287 | 101.9 |
-| fs_hot | -40 | 135.3 | 1.934 | 1.934 | 1.934 | 60.0 |
-| fs_hot | 27 | 171.3 | 2.492 | 2.492 | 2.492 | 77.3 |
-| fs_hot | 125 | 232.3 | 3.272 | 3.272 | 3.272 | 101.4 |
-| sf_cold | -40 | 104.5 | 1.932 | 1.932 | 1.932 | 59.9 |
-| sf_cold | 27 | 128.9 | 2.496 | 2.496 | 2.496 | 77.4 |
-| sf_cold | 125 | 171.3 | 3.288 | 3.288 | 3.288 | 101.9 |
+| tt | -40 | 112.9 | 1.662 | 1.662 | 1.662 | 51.5 |
+| tt | 27 | 140.6 | 2.145 | 2.145 | 2.145 | 66.5 |
+| tt | 125 | 188.4 | 2.818 | 2.818 | 2.818 | 87.3 |
+| ss_cold | -40 | 134.9 | 1.658 | 1.658 | 1.658 | 51.4 |
+| ss_cold | 27 | 170.6 | 2.140 | 2.140 | 2.140 | 66.3 |
+| ss_cold | 125 | 231.2 | 2.811 | 2.811 | 2.811 | 87.1 |
+| ff_hot | -40 | 104.4 | 1.667 | 1.667 | 1.667 | 51.7 |
+| ff_hot | 27 | 128.6 | 2.149 | 2.149 | 2.149 | 66.6 |
+| ff_hot | 125 | 170.8 | 2.821 | 2.821 | 2.821 | 87.4 |
+| fs_hot | -40 | 135.3 | 1.662 | 1.662 | 1.662 | 51.5 |
+| fs_hot | 27 | 171.3 | 2.141 | 2.141 | 2.141 | 66.4 |
+| fs_hot | 125 | 232.3 | 2.805 | 2.805 | 2.805 | 87.0 |
+| sf_cold | -40 | 104.5 | 1.661 | 1.661 | 1.661 | 51.5 |
+| sf_cold | 27 | 128.9 | 2.146 | 2.146 | 2.146 | 66.5 |
+| sf_cold | 125 | 171.3 | 2.822 | 2.822 | 2.822 | 87.5 |
 
-The step bound is 3.5 mV at 125 C. The TC that the closed switches add at tt, against ideal switches at the same code (no TC on the resistor bodies), is 2.11 ppm/C at code 16, 3.08 ppm/C at code 23, 4.23 ppm/C at code 31; the bound is 5 ppm/C.
+The step bound is 3.5 mV at 125 C. The TC that the closed switches add at tt, against ideal switches at the same code (no TC on the resistor bodies), is 2.12 ppm/C at code 16, 3.08 ppm/C at code 23, 4.22 ppm/C at code 31; the bound is 5 ppm/C.
 
-Unit mismatch moves the major-carry step by a sigma of 35.0 ohm, 0.37 mV at tt and 125 C, so one sigma takes the nominal 3.28 mV to 3.65 mV. The corners are judged without mismatch; the Monte Carlo of the trim sweep will show the spread.
+Unit mismatch moves the major-carry step by a sigma of 32.6 ohm, 0.34 mV at tt and 125 C, so one sigma takes the nominal 2.82 mV to 3.16 mV and three sigma to 3.85 mV, inside the specification's 4 mV step limit, which also holds under mismatch at 125 C.
 
 ## Spread
 
-The mirror devices have a threshold mismatch of 12 mV um over the root of their gate area (8 fingers of 16/8 um). At gm/ID = 13.77 /V (ngspice, tt, 27 C) the mirror's current error has a sigma of 0.73%. A mirror error e moves Vref by -0.500 V times e, so the mirror adds 3.65 mV of sigma. The resistor ratio (area law 4.64% um) has a sigma of 1.38%, 6.44 mV, and the NPN saturation-current ratio 0.50%, 2.51 mV. The expected Vref sigma is 7.82 mV, so three sigma is 23.5 mV against half the trim range at tt and 27 C, 38.7 mV.
+The mirror devices have a threshold mismatch of 12 mV um over the root of their gate area (8 fingers of 16/8 um). At gm/ID = 13.77 /V (ngspice, tt, 27 C) the mirror's current error has a sigma of 0.73%. A mirror error e moves Vref by -0.495 V times e, so the mirror adds 3.61 mV of sigma. The resistor ratio (area law 4.64% um) has a sigma of 1.38%, 6.38 mV, and the NPN saturation-current ratio 0.50%, 2.49 mV. The expected Vref sigma is 7.74 mV, so three sigma is 23.2 mV against half the trim range at tt and 27 C, 33.2 mV. The trim target lies at code 15.95 of the design table, 32.3 mV inside the nearer end of the range at the same LSB, so the range holds three sigma on each side of the target.
 
 ## Schematic operating point
 
@@ -72,41 +72,41 @@ The block's schematic (`xschem/brokaw.sch`, netlisted by `make views`) at mid-sc
 
 | corner | temp (C) | Q1 / Q2 current (uA) | c1 (V) | c2 (V) | vref (V) | Q1 / Q2 base-collector (mV) | base-current ratio |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 2.922 / 2.920, 2.923 | 2.094 / 2.094 | 2.094 / 2.074 | 1.2193 / 1.2193 | -875 / -875, -855 | 5.42% / 5.43% |
-| tt | 27 | 3.872 / 3.880, 3.880 | 2.179 / 2.179 | 2.179 / 2.178 | 1.2219 / 1.2230 | -957 / -956, -955 | 2.75% / 2.76% |
-| tt | 125 | 5.212 / 5.241, 5.237 | 2.301 / 2.301 | 2.301 / 2.327 | 1.2185 / 1.2222 | -1083 / -1078, -1105 | 1.51% / 1.52% |
-| ss_cold | -40 | 2.589 / 2.588, 2.590 | 1.460 / 1.460 | 1.460 / 1.442 | 1.2203 / 1.2203 | -239 / -239, -221 | 3.32% / 3.32% |
-| ss_cold | 27 | 3.400 / 3.406, 3.406 | 1.547 / 1.547 | 1.547 / 1.546 | 1.2232 / 1.2242 | -324 / -323, -322 | 1.71% / 1.71% |
-| ss_cold | 125 | 4.556 / 4.579, 4.576 | 1.672 / 1.671 | 1.672 / 1.697 | 1.2203 / 1.2236 | -452 / -448, -474 | 0.95% / 0.95% |
-| ff_hot | -40 | 3.286 / 3.283, 3.287 | 2.428 / 2.428 | 2.428 / 2.401 | 1.2186 / 1.2186 | -1209 / -1209, -1183 | 10.54% / 10.55% |
-| ff_hot | 27 | 4.451 / 4.461, 4.461 | 2.510 / 2.510 | 2.510 / 2.504 | 1.2210 / 1.2223 | -1289 / -1288, -1282 | 5.30% / 5.32% |
-| ff_hot | 125 | 6.055 / 6.091, 6.087 | 2.628 / 2.628 | 2.628 / 2.652 | 1.2173 / 1.2214 | -1411 / -1406, -1430 | 2.90% / 2.92% |
-| fs_hot | -40 | 3.285 / 3.281, 3.286 | 1.569 / 1.569 | 1.569 / 1.540 | 1.2188 / 1.2187 | -350 / -350, -321 | 10.58% / 10.60% |
-| fs_hot | 27 | 4.450 / 4.459, 4.460 | 1.651 / 1.651 | 1.651 / 1.643 | 1.2213 / 1.2225 | -430 / -428, -420 | 5.33% / 5.34% |
-| fs_hot | 125 | 6.054 / 6.089, 6.086 | 1.769 / 1.769 | 1.769 / 1.791 | 1.2177 / 1.2218 | -552 / -547, -569 | 2.91% / 2.93% |
-| sf_cold | -40 | 2.591 / 2.590, 2.592 | 2.319 / 2.319 | 2.319 / 2.304 | 1.2200 / 1.2200 | -1099 / -1099, -1084 | 3.27% / 3.27% |
-| sf_cold | 27 | 3.401 / 3.407, 3.407 | 2.407 / 2.407 | 2.407 / 2.408 | 1.2228 / 1.2238 | -1184 / -1183, -1184 | 1.68% / 1.69% |
-| sf_cold | 125 | 4.556 / 4.580, 4.576 | 2.531 / 2.531 | 2.531 / 2.559 | 1.2196 / 1.2229 | -1311 / -1308, -1336 | 0.94% / 0.94% |
+| tt | -40 | 2.922 / 2.920, 2.923 | 2.094 / 2.094 | 2.094 / 2.074 | 1.2152 / 1.2152 | -879 / -879, -859 | 5.42% / 5.43% |
+| tt | 27 | 3.872 / 3.880, 3.881 | 2.179 / 2.179 | 2.179 / 2.178 | 1.2167 / 1.2178 | -963 / -961, -960 | 2.75% / 2.76% |
+| tt | 125 | 5.212 / 5.241, 5.237 | 2.301 / 2.301 | 2.301 / 2.326 | 1.2115 / 1.2151 | -1090 / -1085, -1111 | 1.51% / 1.52% |
+| ss_cold | -40 | 2.589 / 2.588, 2.590 | 1.460 / 1.460 | 1.460 / 1.442 | 1.2163 / 1.2162 | -243 / -244, -226 | 3.32% / 3.32% |
+| ss_cold | 27 | 3.400 / 3.406, 3.406 | 1.547 / 1.547 | 1.547 / 1.547 | 1.2180 / 1.2190 | -329 / -328, -328 | 1.71% / 1.71% |
+| ss_cold | 125 | 4.556 / 4.580, 4.576 | 1.672 / 1.671 | 1.672 / 1.698 | 1.2133 / 1.2166 | -459 / -455, -481 | 0.95% / 0.95% |
+| ff_hot | -40 | 3.286 / 3.283, 3.288 | 2.428 / 2.428 | 2.428 / 2.402 | 1.2145 / 1.2145 | -1213 / -1214, -1187 | 10.54% / 10.55% |
+| ff_hot | 27 | 4.451 / 4.461, 4.462 | 2.510 / 2.510 | 2.510 / 2.505 | 1.2158 / 1.2170 | -1295 / -1293, -1288 | 5.30% / 5.32% |
+| ff_hot | 125 | 6.055 / 6.090, 6.086 | 2.628 / 2.628 | 2.628 / 2.651 | 1.2103 / 1.2144 | -1418 / -1414, -1437 | 2.90% / 2.92% |
+| fs_hot | -40 | 3.285 / 3.281, 3.286 | 1.569 / 1.569 | 1.569 / 1.540 | 1.2147 / 1.2146 | -354 / -354, -325 | 10.58% / 10.60% |
+| fs_hot | 27 | 4.450 / 4.459, 4.460 | 1.651 / 1.651 | 1.651 / 1.643 | 1.2160 / 1.2172 | -435 / -434, -426 | 5.33% / 5.34% |
+| fs_hot | 125 | 6.054 / 6.089, 6.086 | 1.769 / 1.769 | 1.769 / 1.790 | 1.2107 / 1.2147 | -559 / -554, -575 | 2.91% / 2.93% |
+| sf_cold | -40 | 2.591 / 2.590, 2.592 | 2.319 / 2.319 | 2.319 / 2.304 | 1.2159 / 1.2159 | -1103 / -1103, -1088 | 3.27% / 3.27% |
+| sf_cold | 27 | 3.401 / 3.407, 3.407 | 2.407 / 2.407 | 2.407 / 2.408 | 1.2175 / 1.2185 | -1189 / -1188, -1190 | 1.68% / 1.69% |
+| sf_cold | 125 | 4.556 / 4.580, 4.576 | 2.531 / 2.531 | 2.531 / 2.558 | 1.2126 / 1.2159 | -1318 / -1315, -1342 | 0.94% / 0.94% |
 
 | corner | temp (C) | C1 margin (V) | C2 margin (V) | IBIAS_A margin (V) | IBIAS_B margin (V) | VREF margin (V) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1.121 / 1.121 | 1.121 / 1.141 | 2.215 / 2.215 | 2.215 / 2.215 | 1.996 / 1.983 |
-| tt | 27 | 1.006 / 1.006 | 1.006 / 1.008 | 2.185 / 2.185 | 2.185 / 2.185 | 1.964 / 1.961 |
-| tt | 125 | 0.841 / 0.842 | 0.841 / 0.815 | 2.142 / 2.142 | 2.142 / 2.142 | 1.924 / 1.937 |
-| ss_cold | -40 | 1.159 / 1.159 | 1.159 / 1.177 | 1.618 / 1.618 | 1.618 / 1.618 | 1.398 / 1.387 |
-| ss_cold | 27 | 1.043 / 1.043 | 1.043 / 1.044 | 1.591 / 1.591 | 1.591 / 1.591 | 1.367 / 1.366 |
-| ss_cold | 125 | 0.878 / 0.878 | 0.878 / 0.852 | 1.550 / 1.550 | 1.550 / 1.550 | 1.330 / 1.342 |
-| ff_hot | -40 | 1.083 / 1.083 | 1.083 / 1.110 | 2.511 / 2.511 | 2.511 / 2.511 | 2.293 / 2.276 |
-| ff_hot | 27 | 0.969 / 0.969 | 0.969 / 0.975 | 2.480 / 2.479 | 2.480 / 2.479 | 2.259 / 2.253 |
-| ff_hot | 125 | 0.805 / 0.805 | 0.805 / 0.781 | 2.433 / 2.433 | 2.433 / 2.433 | 2.216 / 2.228 |
-| fs_hot | -40 | 1.043 / 1.043 | 1.043 / 1.072 | 1.612 / 1.612 | 1.612 / 1.612 | 1.393 / 1.374 |
-| fs_hot | 27 | 0.929 / 0.929 | 0.929 / 0.937 | 1.580 / 1.580 | 1.580 / 1.580 | 1.359 / 1.352 |
-| fs_hot | 125 | 0.765 / 0.765 | 0.765 / 0.743 | 1.534 / 1.534 | 1.534 / 1.534 | 1.316 / 1.327 |
-| sf_cold | -40 | 1.199 / 1.199 | 1.199 / 1.215 | 2.518 / 2.518 | 2.518 / 2.518 | 2.298 / 2.289 |
-| sf_cold | 27 | 1.084 / 1.084 | 1.084 / 1.083 | 2.490 / 2.490 | 2.490 / 2.490 | 2.268 / 2.267 |
-| sf_cold | 125 | 0.918 / 0.919 | 0.918 / 0.890 | 2.449 / 2.449 | 2.449 / 2.449 | 2.230 / 2.244 |
+| tt | -40 | 1.121 / 1.121 | 1.121 / 1.141 | 2.215 / 2.215 | 2.215 / 2.215 | 2.000 / 1.988 |
+| tt | 27 | 1.006 / 1.006 | 1.006 / 1.007 | 2.185 / 2.185 | 2.185 / 2.185 | 1.969 / 1.967 |
+| tt | 125 | 0.841 / 0.842 | 0.841 / 0.816 | 2.142 / 2.142 | 2.142 / 2.142 | 1.931 / 1.944 |
+| ss_cold | -40 | 1.159 / 1.159 | 1.159 / 1.176 | 1.618 / 1.618 | 1.618 / 1.618 | 1.402 / 1.392 |
+| ss_cold | 27 | 1.043 / 1.043 | 1.043 / 1.044 | 1.591 / 1.591 | 1.591 / 1.591 | 1.373 / 1.371 |
+| ss_cold | 125 | 0.878 / 0.878 | 0.878 / 0.852 | 1.550 / 1.550 | 1.550 / 1.550 | 1.337 / 1.350 |
+| ff_hot | -40 | 1.083 / 1.083 | 1.083 / 1.110 | 2.511 / 2.511 | 2.511 / 2.511 | 2.297 / 2.280 |
+| ff_hot | 27 | 0.969 / 0.969 | 0.969 / 0.975 | 2.480 / 2.479 | 2.480 / 2.479 | 2.264 / 2.259 |
+| ff_hot | 125 | 0.805 / 0.805 | 0.805 / 0.782 | 2.433 / 2.433 | 2.433 / 2.433 | 2.223 / 2.235 |
+| fs_hot | -40 | 1.043 / 1.043 | 1.043 / 1.072 | 1.612 / 1.612 | 1.612 / 1.612 | 1.397 / 1.379 |
+| fs_hot | 27 | 0.929 / 0.929 | 0.929 / 0.937 | 1.580 / 1.580 | 1.580 / 1.580 | 1.364 / 1.357 |
+| fs_hot | 125 | 0.765 / 0.765 | 0.765 / 0.744 | 1.534 / 1.534 | 1.534 / 1.534 | 1.323 / 1.333 |
+| sf_cold | -40 | 1.199 / 1.199 | 1.199 / 1.214 | 2.518 / 2.518 | 2.518 / 2.518 | 2.302 / 2.293 |
+| sf_cold | 27 | 1.084 / 1.084 | 1.084 / 1.082 | 2.490 / 2.490 | 2.490 / 2.490 | 2.273 / 2.273 |
+| sf_cold | 125 | 0.918 / 0.919 | 0.918 / 0.891 | 2.449 / 2.449 | 2.449 / 2.449 | 2.237 / 2.251 |
 
-The smallest PMOS margin in ngspice is 0.743 V (budget at least 0.1 V), and the largest base-collector bias is -221 mV (budget at most 300 mV of forward bias). Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio.
+The smallest PMOS margin in ngspice is 0.744 V (budget at least 0.1 V), and the largest base-collector bias is -226 mV (budget at most 300 mV of forward bias). Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio.
 
 ## Start-up branch
 
@@ -114,23 +114,23 @@ The start-up resistor feeds two diode-connected units stacked from sb to vss, an
 
 | corner | temp (C) | sb (V) | branch current (uA) | start-up transistor (pA) | vref shift (nV) |
 |---|---|---|---|---|---|
-| tt | -40 | 1.691 | 1.701 / 1.703 | 1.13 | 0.40 |
-| tt | 27 | 1.470 | 1.934 / 1.936 | 0.65 | 0.23 |
-| tt | 125 | 1.137 | 2.287 / 2.289 | -0.38 | -0.21 |
-| ss_cold | -40 | 1.675 | 0.942 / 0.943 | 1.01 | 0.50 |
-| ss_cold | 27 | 1.453 | 1.146 / 1.147 | 0.55 | 0.24 |
-| ss_cold | 125 | 1.118 | 1.454 / 1.455 | -0.46 | -0.28 |
-| ff_hot | -40 | 1.694 | 2.370 / 2.373 | 1.18 | 0.44 |
-| ff_hot | 27 | 1.475 | 2.642 / 2.646 | 0.70 | 0.13 |
-| ff_hot | 125 | 1.141 | 3.057 / 3.061 | -0.34 | -0.02 |
-| fs_hot | -40 | 1.668 | 1.283 / 1.284 | 1.00 | 0.26 |
-| fs_hot | 27 | 1.446 | 1.559 / 1.561 | 0.54 | 0.16 |
-| fs_hot | 125 | 1.110 | 1.977 / 1.979 | -0.49 | -0.17 |
-| sf_cold | -40 | 1.700 | 1.746 / 1.748 | 1.20 | 0.49 |
-| sf_cold | 27 | 1.481 | 1.947 / 1.949 | 0.71 | 0.43 |
-| sf_cold | 125 | 1.149 | 2.252 / 2.255 | -0.32 | -0.18 |
+| tt | -40 | 1.691 | 1.701 / 1.703 | 1.16 | 0.40 |
+| tt | 27 | 1.470 | 1.934 / 1.936 | 0.69 | 0.28 |
+| tt | 125 | 1.137 | 2.287 / 2.289 | -0.34 | -0.11 |
+| ss_cold | -40 | 1.675 | 0.942 / 0.943 | 1.03 | 0.44 |
+| ss_cold | 27 | 1.453 | 1.146 / 1.147 | 0.57 | 0.28 |
+| ss_cold | 125 | 1.118 | 1.454 / 1.455 | -0.44 | -0.34 |
+| ff_hot | -40 | 1.694 | 2.370 / 2.373 | 1.23 | 0.30 |
+| ff_hot | 27 | 1.475 | 2.642 / 2.646 | 0.74 | 0.24 |
+| ff_hot | 125 | 1.141 | 3.057 / 3.061 | -0.30 | -0.07 |
+| fs_hot | -40 | 1.668 | 1.283 / 1.284 | 1.02 | 0.31 |
+| fs_hot | 27 | 1.446 | 1.559 / 1.561 | 0.56 | 0.11 |
+| fs_hot | 125 | 1.110 | 1.977 / 1.979 | -0.46 | -0.17 |
+| sf_cold | -40 | 1.700 | 1.746 / 1.748 | 1.24 | 0.59 |
+| sf_cold | 27 | 1.481 | 1.947 / 1.949 | 0.75 | 0.37 |
+| sf_cold | 125 | 1.149 | 2.252 / 2.255 | -0.28 | -0.20 |
 
-At 27 C the branch moves vref by at most 0.43 nV (bound 0.1 mV). The start-up transient is the startup bench's.
+At 27 C the branch moves vref by at most 0.37 nV (bound 0.1 mV). The start-up transient is the startup bench's.
 
 ## Supply current
 
@@ -150,10 +150,10 @@ Five branch currents (the core's two, the output stage and the two bias outputs)
 |---|---|---|
 | VSG of a mirror device (ngspice) | 1240 mV | |
 | collectors c1, c2 | 1460 mV | |
-| Vref | 1220 mV | |
-| base-collector bias of Q1 and Q2, forward positive | -240 mV | at most 300 mV |
+| Vref | 1216 mV | |
+| base-collector bias of Q1 and Q2, forward positive | -244 mV | at most 300 mV |
 | bias output into 1.0 V, margin over VDSAT | 1618 mV | at least 100 mV |
-| output stage, margin over VDSAT | 1398 mV | at least 100 mV |
+| output stage, margin over VDSAT | 1402 mV | at least 100 mV |
 | diode and c2 devices, margin over VDSAT | 1159 mV | at least 100 mV |
 
 ## Operating points
@@ -162,40 +162,40 @@ The core (Q1, Q2, R1 and R2 from the design table with the kit's devices, collec
 
 | corner | temp (C) | branch current hand / ngspice | delta VBE hand / ngspice | VBE of Q1 hand / ngspice | Vref hand / ngspice | base current / branch current |
 |---|---|---|---|---|---|---|
-| tt | -40 | 2.921 / 2.924 uA (-0.10%) | 43.39 / 43.43 mV (-0.09%) | 857.5 / 857.5 mV (-0.01%) | 1219.3 / 1219.8 mV (-0.04%) | 5.4% |
-| tt | 27 | 3.872 / 3.880 uA (-0.21%) | 56.06 / 56.16 mV (-0.19%) | 754.3 / 754.5 mV (-0.02%) | 1222.0 / 1223.1 mV (-0.10%) | 2.8% |
-| tt | 125 | 5.212 / 5.234 uA (-0.43%) | 74.41 / 74.70 mV (-0.39%) | 597.9 / 598.4 mV (-0.08%) | 1218.6 / 1221.7 mV (-0.25%) | 1.5% |
-| ss_cold | -40 | 2.589 / 2.592 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 859.0 / 859.0 mV (-0.01%) | 1220.4 / 1220.7 mV (-0.03%) | 3.3% |
-| ss_cold | 27 | 3.400 / 3.406 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 756.0 / 756.2 mV (-0.02%) | 1223.3 / 1224.3 mV (-0.08%) | 1.7% |
-| ss_cold | 125 | 4.556 / 4.573 uA (-0.38%) | 74.37 / 74.63 mV (-0.35%) | 600.0 / 600.4 mV (-0.07%) | 1220.4 / 1223.2 mV (-0.22%) | 1.0% |
-| ff_hot | -40 | 3.286 / 3.290 uA (-0.11%) | 43.50 / 43.54 mV (-0.10%) | 855.7 / 855.8 mV (-0.01%) | 1218.6 / 1219.1 mV (-0.04%) | 10.5% |
-| ff_hot | 27 | 4.451 / 4.462 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.5 / 752.7 mV (-0.03%) | 1221.1 / 1222.4 mV (-0.11%) | 5.3% |
-| ff_hot | 125 | 6.054 / 6.084 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 595.9 / 596.4 mV (-0.10%) | 1217.4 / 1221.0 mV (-0.30%) | 2.9% |
-| fs_hot | -40 | 3.285 / 3.288 uA (-0.11%) | 43.50 / 43.55 mV (-0.10%) | 855.8 / 855.9 mV (-0.01%) | 1218.8 / 1219.3 mV (-0.04%) | 10.6% |
-| fs_hot | 27 | 4.450 / 4.461 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.7 / 752.9 mV (-0.03%) | 1221.3 / 1222.7 mV (-0.11%) | 5.3% |
-| fs_hot | 125 | 6.053 / 6.083 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 596.0 / 596.6 mV (-0.10%) | 1217.8 / 1221.5 mV (-0.30%) | 2.9% |
-| sf_cold | -40 | 2.591 / 2.593 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 858.7 / 858.7 mV (-0.01%) | 1220.0 / 1220.4 mV (-0.03%) | 3.3% |
-| sf_cold | 27 | 3.401 / 3.407 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 755.6 / 755.8 mV (-0.02%) | 1222.8 / 1223.8 mV (-0.08%) | 1.7% |
-| sf_cold | 125 | 4.556 / 4.573 uA (-0.37%) | 74.37 / 74.62 mV (-0.34%) | 599.5 / 599.9 mV (-0.07%) | 1219.7 / 1222.4 mV (-0.22%) | 0.9% |
+| tt | -40 | 2.921 / 2.924 uA (-0.10%) | 43.39 / 43.43 mV (-0.09%) | 857.5 / 857.5 mV (-0.01%) | 1215.3 / 1215.7 mV (-0.04%) | 5.4% |
+| tt | 27 | 3.872 / 3.880 uA (-0.21%) | 56.06 / 56.16 mV (-0.19%) | 754.3 / 754.5 mV (-0.02%) | 1216.7 / 1217.9 mV (-0.09%) | 2.8% |
+| tt | 125 | 5.212 / 5.234 uA (-0.43%) | 74.41 / 74.70 mV (-0.39%) | 597.9 / 598.4 mV (-0.08%) | 1211.6 / 1214.7 mV (-0.25%) | 1.5% |
+| ss_cold | -40 | 2.589 / 2.592 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 859.0 / 859.0 mV (-0.01%) | 1216.3 / 1216.7 mV (-0.03%) | 3.3% |
+| ss_cold | 27 | 3.400 / 3.406 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 756.0 / 756.2 mV (-0.02%) | 1218.0 / 1219.1 mV (-0.08%) | 1.7% |
+| ss_cold | 125 | 4.556 / 4.573 uA (-0.38%) | 74.37 / 74.63 mV (-0.35%) | 600.0 / 600.4 mV (-0.07%) | 1213.4 / 1216.1 mV (-0.22%) | 1.0% |
+| ff_hot | -40 | 3.286 / 3.290 uA (-0.11%) | 43.50 / 43.54 mV (-0.10%) | 855.7 / 855.8 mV (-0.01%) | 1214.5 / 1215.0 mV (-0.04%) | 10.5% |
+| ff_hot | 27 | 4.451 / 4.462 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.5 / 752.7 mV (-0.03%) | 1215.8 / 1217.1 mV (-0.11%) | 5.3% |
+| ff_hot | 125 | 6.054 / 6.084 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 595.9 / 596.4 mV (-0.10%) | 1210.4 / 1214.0 mV (-0.30%) | 2.9% |
+| fs_hot | -40 | 3.285 / 3.288 uA (-0.11%) | 43.50 / 43.55 mV (-0.10%) | 855.8 / 855.9 mV (-0.01%) | 1214.7 / 1215.2 mV (-0.04%) | 10.6% |
+| fs_hot | 27 | 4.450 / 4.461 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.7 / 752.9 mV (-0.03%) | 1216.0 / 1217.4 mV (-0.11%) | 5.3% |
+| fs_hot | 125 | 6.054 / 6.083 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 596.0 / 596.6 mV (-0.10%) | 1210.8 / 1214.4 mV (-0.30%) | 2.9% |
+| sf_cold | -40 | 2.591 / 2.593 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 858.7 / 858.7 mV (-0.01%) | 1215.9 / 1216.3 mV (-0.03%) | 3.3% |
+| sf_cold | 27 | 3.401 / 3.407 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 755.6 / 755.8 mV (-0.02%) | 1217.5 / 1218.6 mV (-0.08%) | 1.7% |
+| sf_cold | 125 | 4.556 / 4.573 uA (-0.37%) | 74.37 / 74.62 mV (-0.34%) | 599.5 / 599.9 mV (-0.07%) | 1212.7 / 1215.4 mV (-0.22%) | 0.9% |
 
 The bias around the core follows from the mirror device's VSG at each hand branch current, from a one-device ngspice run (8 fingers, the corner's supply). The schematic's own values join this table when the schematic is drawn.
 
 | corner | temp (C) | VSG (mV) | c1, c2 (mV) | base-collector bias, forward positive (mV) | bias output into 1.0 V, margin (mV) | output stage, margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1206 | 2094 | -875 | 2215 | 1996 |
-| tt | 27 | 1121 | 2179 | -957 | 2185 | 1964 |
-| tt | 125 | 999 | 2301 | -1082 | 2142 | 1924 |
-| ss_cold | -40 | 1240 | 1460 | -239 | 1618 | 1398 |
-| ss_cold | 27 | 1153 | 1547 | -324 | 1591 | 1367 |
-| ss_cold | 125 | 1028 | 1672 | -451 | 1550 | 1329 |
-| ff_hot | -40 | 1172 | 2428 | -1209 | 2511 | 2293 |
-| ff_hot | 27 | 1090 | 2510 | -1289 | 2480 | 2258 |
-| ff_hot | 125 | 972 | 2628 | -1411 | 2433 | 2216 |
-| fs_hot | -40 | 1131 | 1569 | -350 | 1612 | 1393 |
-| fs_hot | 27 | 1049 | 1651 | -430 | 1580 | 1359 |
-| fs_hot | 125 | 931 | 1769 | -552 | 1534 | 1316 |
-| sf_cold | -40 | 1281 | 2319 | -1099 | 2518 | 2298 |
-| sf_cold | 27 | 1193 | 2407 | -1184 | 2490 | 2268 |
-| sf_cold | 125 | 1069 | 2531 | -1311 | 2449 | 2230 |
+| tt | -40 | 1206 | 2094 | -879 | 2215 | 2000 |
+| tt | 27 | 1121 | 2179 | -963 | 2185 | 1969 |
+| tt | 125 | 999 | 2301 | -1089 | 2142 | 1931 |
+| ss_cold | -40 | 1240 | 1460 | -243 | 1618 | 1402 |
+| ss_cold | 27 | 1153 | 1547 | -329 | 1591 | 1373 |
+| ss_cold | 125 | 1028 | 1672 | -458 | 1550 | 1336 |
+| ff_hot | -40 | 1172 | 2428 | -1213 | 2511 | 2297 |
+| ff_hot | 27 | 1090 | 2510 | -1295 | 2480 | 2264 |
+| ff_hot | 125 | 972 | 2628 | -1418 | 2433 | 2223 |
+| fs_hot | -40 | 1131 | 1569 | -354 | 1612 | 1397 |
+| fs_hot | 27 | 1049 | 1651 | -435 | 1580 | 1364 |
+| fs_hot | 125 | 931 | 1769 | -559 | 1534 | 1323 |
+| sf_cold | -40 | 1281 | 2319 | -1103 | 2518 | 2302 |
+| sf_cold | 27 | 1193 | 2407 | -1189 | 2490 | 2273 |
+| sf_cold | 125 | 1069 | 2531 | -1318 | 2449 | 2237 |
 
 Figures that differ from ngspice by more than 2%: none.
