@@ -148,7 +148,7 @@ def test_probe_missing_file_fails(tmp_path):
 
 def test_carry_sigma_by_hand(design):
     unit = hand.ladder_unit(design, "nom")
-    law = 0.0464 / math.sqrt(5.73 * 3.5)
+    law = 0.0464 / math.sqrt(design.ladder.unit_width * design.ladder.unit_length)
     # bit 0..4: 4 in parallel, 2 in parallel, one unit, 2 in series, 4 in series
     terms = [(unit / 4) ** 2 / 4, (unit / 2) ** 2 / 2, unit ** 2, (2 * unit) ** 2 / 2, (4 * unit) ** 2 / 4]
     assert hand.carry_sigma(design) == pytest.approx(law * math.sqrt(sum(terms)), rel=1e-9)

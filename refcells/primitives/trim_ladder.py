@@ -122,7 +122,7 @@ def switch_size(fingers, width, length):
     return fingers * (length + SWITCH_CONTACT) + SWITCH_EXTRA_WIDTH, width + SWITCH_EXTRA_HEIGHT
 
 
-def trim_ladder(segments=DEFAULT_SEGMENTS, order=DEFAULT_ORDER, unit_width=5730, unit_length=3500,
+def trim_ladder(segments=DEFAULT_SEGMENTS, order=DEFAULT_ORDER, unit_width=5730, unit_length=3000,
                 switch_width=15000, switch_length=500, dummies=1, name="trim_ladder"):
     segments = tuple(segments)
     digits = check(segments, order, unit_width, unit_length, switch_width, switch_length)

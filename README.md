@@ -84,7 +84,7 @@ The generator's default unit is 1.41 x 9.5 um, which reads 14.07 kOhm in ngspice
 
 The ladder is the bottom of R2: five segments of res_xhigh_po units in series from TOP down to VSS, each shorted by an nfet_g5v0d10v5 switch whose gate is its trim input, so a set bit lowers Vref. The units stand in one row drawn by the kit's generator, with a dummy at each end strapped to the VSS rail, in an order given as the segment of each unit from the west. A series segment turns every other unit over, so that its joins stay on one side of the row, and the last unit of the bottom segment has VSS on its bottom head, next to the rail. The switches stand east of the row, each one generated device with a p-tap guard ring of its own, because the 15 um fingers of the larger switches would otherwise lie more than 15 um from a tap (LU.2). The segment nodes are routed like the other cells, with metal 2 trunks that are not ports.
 
-The block's ladder has a 5.73 x 3.5 um unit (1266 ohm at tt), segments of 4 in parallel, 2 in parallel, one unit, 2 in series and 4 in series (an LSB of 316.5 ohm), and switches of 48, 24, 12, 6 and 3 fingers of 15/0.5 um, so that each closed switch is the same fraction of its segment and the weights stay binary. The order 4403012103044 centres every segment on the row. An empty segment list, an unknown segment kind, a zero unit or finger count, an order that disagrees with the unit counts or names a missing segment, a unit width with no generator, a unit length under 0.5 um, a switch L under 0.5 um or W under 0.42 um, and a row without dummies are refused.
+The block's ladder has a 5.73 x 3.0 um unit (1089.7 ohm at tt), segments of 4 in parallel, 2 in parallel, one unit, 2 in series and 4 in series (an LSB of 272.4 ohm), and switches of 48, 24, 12, 6 and 3 fingers of 15/0.5 um, so that each closed switch is the same fraction of its segment and the weights stay binary. The order 4403012103044 centres every segment on the row. An empty segment list, an unknown segment kind, a zero unit or finger count, an order that disagrees with the unit counts or names a missing segment, a unit width with no generator, a unit length under 0.5 um, a switch L under 0.5 um or W under 0.42 um, and a row without dummies are refused.
 
 | port | layer | net |
 |---|---|---|
@@ -92,7 +92,7 @@ The block's ladder has a 5.73 x 3.5 um unit (1266 ohm at tt), segments of 4 in p
 | TRIM0 to TRIM4 | metal 2 | switch gates, bit 0 the least significant |
 | VSS | metal 1 | the ladder's bottom, switch bodies, dummies and resistor bodies, through the ring |
 
-`tests/test_trim_ladder_sim.py` runs the ladder's netlist in ngspice at ss with high resistors, 125 C, with a tail current of 9.20 uA and gates at 2.7 V and then 3.6 V. At 2.7 V every code is within 0.03% of the hand value, against a bound of 1% (the hand takes the switch finger's resistance from the probe at 1 mV of drain bias), and the largest step between adjacent codes is the major carry, 3.29 mV at both supplies, inside the 3.5 mV budget.
+`tests/test_trim_ladder_sim.py` runs the ladder's netlist in ngspice at ss with high resistors, 125 C, with a tail current of 9.20 uA and gates at 2.7 V and then 3.6 V. At 2.7 V every code is within 0.03% of the hand value, against a bound of 1% (the hand takes the switch finger's resistance from the probe at 1 mV of drain bias), and the largest step between adjacent codes is the major carry, 2.83 mV at both supplies, inside the 3.5 mV budget. The unit was 3.5 um long until the trim bench's issue, when the step under mismatch at 125 C (trim_step_mc) read up to 4.21 mV; the shorter unit lowers the LSB by 14% (the nominal major carry at tt and 125 C from 3.31 to 2.82 mV), and one sigma of unit mismatch at the major carry falls from 0.37 to 0.34 mV, so three sigma of the hand analysis reaches 3.85 mV, inside 4 mV (`doc/hand_analysis.md`, Trim).
 
 ### Guard ring
 
@@ -304,6 +304,9 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 | `make hand` | runs the hand analysis, the ngspice probe of the core and the block's operating point with its start-up branch, and writes `doc/hand_analysis.md` |
 | `signoff sim signoff/brokaw.toml BENCH --schematic --corner C` | prints one bench's figures at one corner on the schematic, while designing; it is not a sign-off |
 | `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md` | runs the compensation study and writes `doc/compensation.md` |
+| `make mc SAMPLES=300` | runs the trim, trimsweep and tempsweep benches over more mismatch samples than CI through `signoff sim` (`JOBS` cores, all by default) and writes the least, median and worst of each row, with the seed of the worst, to `build/mc/table.md` and `table.csv` |
+| `.venv/bin/python -m refcells.brokaw.trimtable` | runs the trim deck on the typical part (tt, 3.3 V) and writes the `[trim]` section of the design table: the target and the 27 C value of every code |
+| `.venv/bin/python -m refcells.trim READING SUPPLY` | the tester's trim routine: the code for one 27 C reading of vref at mid-scale, with the error expected after trim |
 | `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on the built NPN array, resistor string and trim ladder in their rings |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows of `signoff/pending` are open, the run ends with SIGNOFF OPEN, which is not a sign-off.
