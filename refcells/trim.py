@@ -195,7 +195,7 @@ def suspects(sweep):
     for (code, temp), value in sorted(sweep.vref.items()):
         kind = sweep.state[code, temp]
         if kind == 2:
-            found.append((code, temp, value, "stayed false in the deck after three methods"))
+            found.append((code, temp, value, "stayed false in the deck after four methods"))
             continue
         if not 0 < value < sweep.supply:
             found.append((code, temp, value, f"outside 0 V to the supply ({sweep.supply:g} V)"))

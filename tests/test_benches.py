@@ -159,22 +159,38 @@ def test_false_points_of_the_sweep_are_solved_again(tempsweep, tmp_path):
     assert again[:, 3] == pytest.approx(clean[:, 3], rel=1e-4)
 
 
-def test_false_point_fails_the_figures(tmp_path):
-    # every method of the ladder reads 90 C half a volt low, so it stays off its neighbours
+def ladder_at_90(offset):
+    """The tempsweep deck with 90 C read 0.604 V and every method there moved by offset."""
     deck = (BUILD / "benches" / "tempsweep.spice").read_text()
     checks = "* check each point against"
-    ladder = [("let vrefs[k] = v(vref)\n", "let vrefs[k] = v(vref) - 0.5 * (k = 26)\n"),
-              ("let vrefs[k] = v(vref)[last]\n", "let vrefs[k] = v(vref)[last] - 0.5 * (k = 26)\n")]
+    ladder = [("let vrefs[k] = v(vref)\n", f"let vrefs[k] = v(vref) - ({offset}) * (k = 26)\n"),
+              ("let vrefs[k] = v(vref)[last]\n", f"let vrefs[k] = v(vref)[last] - ({offset}) * (k = 26)\n")]
     deck = deck.replace(checks, "let vrefs[26] = 0.604\n" + checks)
     for old, new in ladder:
         assert old in deck
         deck = deck.replace(old, new)
-    counts = run_bench("tempsweep", tmp_path, deck=deck)
-    assert counts["false_points"] == 1
+    return deck
+
+
+def test_false_point_fails_the_figures(tmp_path):
+    # each method of the ladder reads 90 C low by its own amount, so none agree and it stays off
+    counts = run_bench("tempsweep", tmp_path, deck=ladder_at_90("0.4 + 0.1 * method"))
+    assert counts["false_points"] == 1 and counts["confirmed"] == 0
     result, figures = run_post("tempsweep", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == tempsweep_post.FAILING
-    assert "90 C stayed false after three methods" in result.stdout
+    assert "90 C stayed false after four methods" in result.stdout
+
+
+def test_point_that_the_power_up_confirms_stands(tmp_path):
+    # every method reads 90 C half a volt low alike, so the power-up agrees and the point is kept
+    counts = run_bench("tempsweep", tmp_path, deck=ladder_at_90("0.5"))
+    assert counts["false_points"] == 0 and counts["confirmed"] >= 1
+    data = table(tmp_path / "tempsweep.txt")
+    assert data[26, 4] == 3 and data[26, 1] < 1.0
+    result, figures = run_post("tempsweep", tmp_path)
+    assert result.returncode == 0 and "tempsweep:" not in result.stdout
+    assert figures["vref_min_v"] == pytest.approx(data[26, 1], abs=1e-6)
 
 
 # tempsweep post script on written tables
@@ -228,11 +244,14 @@ def test_tempsweep_untrusted_point_fails_the_figures(case, temp, tmp_path):
     assert figures["vref_min_v"] < 1.17 and figures["vref_max_v"] > 1.27 and figures["idd_max_ua"] > 60
 
 
-def test_tempsweep_point_inside_the_tolerance_is_read(tmp_path):
-    result, figures = tempsweep_case("end_off_by_19p5mv.txt", tmp_path)
+@pytest.mark.parametrize("case, offset", [("end_off_by_19p5mv.txt", 0.0195),
+                                          ("confirmed_end_off_by_20p5mv.txt", 0.0205)])
+def test_tempsweep_point_inside_the_tolerance_is_read(case, offset, tmp_path):
+    # the second case is further off, but the power-up agreed with another method there
+    result, figures = tempsweep_case(case, tmp_path)
     assert result.returncode == 0, result.stderr
     assert "tempsweep:" not in result.stdout
-    assert figures["vref_max_v"] == pytest.approx(1.2 - 2e-7 * 80 ** 2 + 0.0195, abs=1e-6)
+    assert figures["vref_max_v"] == pytest.approx(1.2 - 2e-7 * 80 ** 2 + offset, abs=1e-6)
 
 
 @pytest.mark.parametrize("case, message", [

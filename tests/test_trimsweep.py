@@ -66,7 +66,7 @@ def test_just_past_the_limits(case, name, value, bound, above, tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("short.txt", "31 rows where codes 0 to 31 are expected, missing 31"),
     ("garbled.txt", "not a number"),
-    ("bad_state.txt", "state 3 in row 21"),
+    ("bad_state.txt", "state 4 in row 21"),
     ("no_state.txt", "no column state, supply"),
     (None, "no such waveform file"),
 ])
@@ -108,6 +108,8 @@ def test_untrusted_point_fails_the_figures(case, code, tmp_path):
 @pytest.mark.parametrize("case, step_max, step_min", [
     ("off_by_19p5mv.txt", 22.0, -17.0),
     ("solved_again.txt", 2.5, 2.5),
+    # the power-up agreed with another method on code 20, so it stands off the line
+    ("confirmed_off_by_20p5mv.txt", 23.0, -18.0),
 ])
 def test_point_inside_the_tolerance_is_read(case, step_max, step_min, tmp_path):
     result, figures = post_case(case, tmp_path)
@@ -210,14 +212,29 @@ def test_false_code_is_solved_again(sweep, tmp_path):
     assert figures["step_max_mv"] < 3.0
 
 
+def ladder_at_20(offset):
+    return [("let vrefs[n] = v(vref)\n", f"let vrefs[n] = v(vref) - ({offset}) * (n = 20)\n"),
+            ("let vrefs[n] = v(vref)[last]\n", f"let vrefs[n] = v(vref)[last] - ({offset}) * (n = 20)\n")]
+
+
+def test_code_that_the_power_up_confirms_stands(tmp_path):
+    # every method reads code 20 half a volt low alike, so the power-up agrees and the code is kept
+    counts = run_bench("trimsweep", tmp_path, vdd=VDD, deck=poked(["let vrefs[20] = 0.604"], ladder_at_20("0.5")))
+    assert counts["false_points"] == 0 and counts["confirmed"] >= 1
+    again = trimsweep.read(tmp_path / trimsweep.TABLE)
+    assert again["state"][20] == trimsweep.CONFIRMED and again["vref"][20] < 1.0
+    result, figures = post(tmp_path)
+    assert result.returncode == 0 and "trimsweep:" not in result.stdout
+    assert figures["step_max_mv"] > 100
+
+
 def test_code_that_stays_false_fails_the_figures(tmp_path):
-    # every method of the ladder reads code 20 half a volt low, so it stays off its neighbours
-    ladder = [("let vrefs[n] = v(vref)\n", "let vrefs[n] = v(vref) - 0.5 * (n = 20)\n"),
-              ("let vrefs[n] = v(vref)[last]\n", "let vrefs[n] = v(vref)[last] - 0.5 * (n = 20)\n")]
+    # each method of the ladder reads code 20 low by its own amount, so none agree and it stays off
+    ladder = ladder_at_20("0.4 + 0.1 * method")
     counts = run_bench("trimsweep", tmp_path, vdd=VDD, deck=poked(["let vrefs[20] = 0.604"], ladder))
-    assert counts["false_points"] == 1
+    assert counts["false_points"] == 1 and counts["confirmed"] == 0
     assert trimsweep.read(tmp_path / trimsweep.TABLE)["state"][20] == trimsweep.FALSE
     result, figures = post(tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures == trimsweep.FAILING
-    assert "code 20 stayed false after three methods" in result.stdout
+    assert "code 20 stayed false after four methods" in result.stdout

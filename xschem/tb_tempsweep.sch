@@ -50,6 +50,11 @@ let idds = vector(npoint) * 0
 let biases = vector(npoint) * 0
 let states = vector(npoint) * 0
 let tries = vector(npoint) * 0
+let first = vector(npoint) * 0 - 1000
+let second = vector(npoint) * 0 - 1000
+let third = vector(npoint) * 0 - 1000
+let matched = 0
+let agree = 1e-4
 let kept = vector(npoint) * 0
 let supplies = vector(npoint) * 0
 let hot_vref = vector(21)
@@ -77,6 +82,7 @@ let method = 0
 let last = 0
 let solved_again = 0
 let false_points = 0
+let confirmed = 0
 
 * -40 to 125 C in 5 C steps, in two sweeps out from 25 C, each from the nodeset
 * a sweep that climbs from -40 C can fall off the true solution near 125 C, as the trim bench's did
@@ -121,8 +127,10 @@ end
 
 * check each point against 0 V to the supply and against its neighbours in temperature
 * the worst point past the tolerance is solved again at its temperature by gmin stepping, then by
-* source stepping, then by a transient from its operating point with the supply held; after all
-* three it stays false
+* source stepping, then by a transient from its operating point with the supply held, then by a
+* power-up from zero with the supply stepped on, which found points that the other three missed
+* in the trim bench; after all four it stays false, unless the power-up agrees with one of the
+* other three, which keeps it
 while rounds < limit
   let worst = 0
   let worst_point = -1
@@ -131,7 +139,7 @@ while rounds < limit
   let k = 0
   while k < npoint
     let kept[k] = 0
-    if states[k] < 2
+    if states[k] <> 2
       let kept[k] = 1
       if (vrefs[k] < 0) | (vrefs[k] > high)
         let kept[k] = 0
@@ -191,9 +199,9 @@ while rounds < limit
   let k = worst_point
   let tnow = temps[k]
   let value = vrefs[k]
-  if tries[k] >= 3
+  if tries[k] >= 4
     let states[k] = 2
-    echo $&tnow C stayed false after three methods at $&value V
+    echo $&tnow C stayed false after four methods at $&value V
   else
     let method = tries[k] + 1
     let tries[k] = method
@@ -232,7 +240,37 @@ while rounds < limit
       setplot const
       destroy all
     end
+    if method = 4
+      echo $&tnow C read $&value V and is powered up from zero for 50 us
+      tran 0.1u 50u uic
+      let last = length(v(vref)) - 1
+      let vrefs[k] = v(vref)[last]
+      let idds[k] = -i(vvdd)[last] * 1e6
+      let biases[k] = i(vbias_a)[last] * 1e6
+      setplot const
+      destroy all
+    end
     option noopiter=0 gminsteps=20
+    let matched = 0
+    if method = 1
+      let first[k] = vrefs[k]
+    end
+    if method = 2
+      let second[k] = vrefs[k]
+    end
+    if method = 3
+      let third[k] = vrefs[k]
+    end
+    if method = 4
+      if (abs(vrefs[k] - first[k]) < agree) | (abs(vrefs[k] - second[k]) < agree) | (abs(vrefs[k] - third[k]) < agree)
+        let matched = 1
+      end
+    end
+    if (matched > 0) & (vrefs[k] > 0) & (vrefs[k] < high)
+      let states[k] = 3
+      let value = vrefs[k]
+      echo $&tnow C kept at $&value V, where the power-up agrees with another method
+    end
   end
   let rounds = rounds + 1
 end
@@ -243,8 +281,11 @@ end
 * counts
 let k = 0
 while k < npoint
-  if states[k] = 1
+  if (states[k] = 1) | (states[k] = 3)
     let solved_again = solved_again + 1
+  end
+  if states[k] = 3
+    let confirmed = confirmed + 1
   end
   if states[k] = 2
     let false_points = false_points + 1
@@ -252,6 +293,7 @@ while k < npoint
   let k = k + 1
 end
 echo solved_again = $&solved_again
+echo confirmed = $&confirmed
 echo false_points = $&false_points
 
 * one table, temperature as its scale, for the figures of the post script

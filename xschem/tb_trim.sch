@@ -64,6 +64,7 @@ let states = vector(npoint) * 0
 let tries = vector(npoint) * 0
 let first = vector(npoint) * 0 - 1000
 let second = vector(npoint) * 0 - 1000
+let third = vector(npoint) * 0 - 1000
 let matched = 0
 let supplies = vector(npoint) * 0
 let high = @vvdd[dc]
@@ -163,9 +164,11 @@ end
 * each point against 0 V to the supply, and against the line through its neighbours in temperature
 * and in code (through the two nearest at an end). The worst point past the tolerance is solved
 * again by gmin stepping, then source stepping, then a transient from its operating point with
-* the supply held. Any two methods that agree keep the point (state 3), since a true point beside
-* false neighbours looks off their line; a point still off after all three stays false (state 2)
-* and leaves its neighbours' lines.
+* the supply held, then a power-up from zero with the supply stepped on. Only the power-up found
+* the true point of two mismatch samples at 115 C, where the other three and a continuation from
+* 110 C all settled near -3.5 V. A power-up that agrees with one of the other methods keeps the
+* point (state 3), since a true point beside false neighbours looks off their line; a point still
+* off after all four stays false (state 2) and leaves its neighbours' lines.
 let rounds = 0
 while rounds < limit
   let worst = 0
@@ -236,9 +239,9 @@ while rounds < limit
   let ncode = floor(k / ntemp)
   let tnow = temps[k % ntemp]
   let previous = vrefs[k]
-  if tries[k] >= 3
+  if tries[k] >= 4
     let states[k] = 2
-    echo code $&ncode at $&tnow C stayed false after three methods, vref $&previous V
+    echo code $&ncode at $&tnow C stayed false after four methods, vref $&previous V
   else
     let method = tries[k] + 1
     let tries[k] = method
@@ -269,6 +272,12 @@ while rounds < limit
       let last = length(v(vref)) - 1
       let value = v(vref)[last]
     end
+    if method = 4
+      echo code $&ncode at $&tnow C read $&previous V, powered up from zero for 50 us
+      tran 0.1u 50u uic
+      let last = length(v(vref)) - 1
+      let value = v(vref)[last]
+    end
     setplot const
     destroy all
     option noopiter=0 gminsteps=20
@@ -280,18 +289,18 @@ while rounds < limit
     end
     if method = 2
       let second[k] = value
-      if abs(value - first[k]) < agree
-        let matched = 1
-      end
     end
     if method = 3
-      if (abs(value - first[k]) < agree) | (abs(value - second[k]) < agree)
+      let third[k] = value
+    end
+    if method = 4
+      if (abs(value - first[k]) < agree) | (abs(value - second[k]) < agree) | (abs(value - third[k]) < agree)
         let matched = 1
       end
     end
     if (matched > 0) & (value > 0) & (value < high)
       let states[k] = 3
-      echo code $&ncode at $&tnow C kept at $&value V, two methods agree
+      echo code $&ncode at $&tnow C kept at $&value V, where the power-up agrees with another method
     end
   end
   let rounds = rounds + 1

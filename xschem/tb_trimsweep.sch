@@ -59,6 +59,11 @@ let codes = vector(32)
 let vrefs = vector(32) * 0
 let states = vector(32) * 0
 let tries = vector(32) * 0
+let first = vector(32) * 0 - 1000
+let second = vector(32) * 0 - 1000
+let third = vector(32) * 0 - 1000
+let matched = 0
+let agree = 1e-4
 let kept = vector(32) * 0
 let supplies = vector(32) * 0
 let high = @vvdd[dc]
@@ -77,6 +82,7 @@ let method = 0
 let last = 0
 let solved_again = 0
 let false_points = 0
+let confirmed = 0
 
 * every code from the nodeset, trim[0] the least significant bit
 * an op that follows another code starts from its solution and can land on a false one, so each
@@ -102,7 +108,9 @@ end
 
 * check each code against 0 V to the supply and against its neighbours in code
 * the worst code past the tolerance is solved again by gmin stepping, then by source stepping, then
-* by a transient from its operating point with the supply held; after all three it stays false
+* by a transient from its operating point with the supply held, then by a power-up from zero with
+* the supply stepped on, which found points that the other three missed in the trim bench; after
+* all four it stays false, unless the power-up agrees with one of the other three, which keeps it
 while rounds < limit
   let worst = 0
   let worst_point = -1
@@ -111,7 +119,7 @@ while rounds < limit
   let k = 0
   while k < 32
     let kept[k] = 0
-    if states[k] < 2
+    if states[k] <> 2
       let kept[k] = 1
       if (vrefs[k] < 0) | (vrefs[k] > high)
         let kept[k] = 0
@@ -170,9 +178,9 @@ while rounds < limit
 
   let n = worst_point
   let value = vrefs[n]
-  if tries[n] >= 3
+  if tries[n] >= 4
     let states[n] = 2
-    echo code $&n stayed false after three methods at $&value V
+    echo code $&n stayed false after four methods at $&value V
   else
     let method = tries[n] + 1
     let tries[n] = method
@@ -209,7 +217,35 @@ while rounds < limit
       setplot const
       destroy all
     end
+    if method = 4
+      echo code $&n read $&value V and is powered up from zero for 50 us
+      tran 0.1u 50u uic
+      let last = length(v(vref)) - 1
+      let vrefs[n] = v(vref)[last]
+      setplot const
+      destroy all
+    end
     option noopiter=0 gminsteps=20
+    let matched = 0
+    if method = 1
+      let first[n] = vrefs[n]
+    end
+    if method = 2
+      let second[n] = vrefs[n]
+    end
+    if method = 3
+      let third[n] = vrefs[n]
+    end
+    if method = 4
+      if (abs(vrefs[n] - first[n]) < agree) | (abs(vrefs[n] - second[n]) < agree) | (abs(vrefs[n] - third[n]) < agree)
+        let matched = 1
+      end
+    end
+    if (matched > 0) & (vrefs[n] > 0) & (vrefs[n] < high)
+      let states[n] = 3
+      let value = vrefs[n]
+      echo code $&n kept at $&value V, where the power-up agrees with another method
+    end
   end
   let rounds = rounds + 1
 end
@@ -222,8 +258,11 @@ let k = 0
 while k < 32
   let codes[k] = k
   let supplies[k] = high
-  if states[k] = 1
+  if (states[k] = 1) | (states[k] = 3)
     let solved_again = solved_again + 1
+  end
+  if states[k] = 3
+    let confirmed = confirmed + 1
   end
   if states[k] = 2
     let false_points = false_points + 1
@@ -231,6 +270,7 @@ while k < 32
   let k = k + 1
 end
 echo solved_again = $&solved_again
+echo confirmed = $&confirmed
 echo false_points = $&false_points
 
 * one table, code as its scale

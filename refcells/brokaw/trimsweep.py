@@ -13,7 +13,7 @@ COLUMNS = ["code", "vref", "state", "supply"]
 TOLERANCE_V = 0.02
 
 # states the benches write for each point
-SOLVED, SOLVED_AGAIN, FALSE = 0, 1, 2
+SOLVED, SOLVED_AGAIN, FALSE, CONFIRMED = 0, 1, 2, 3
 
 FAILING = {"step_max_mv": 9999.0, "step_min_mv": -9999.0, "carry_mv": 9999.0, "range_mv": 9999.0}
 
@@ -24,8 +24,8 @@ class TableError(ValueError):
 
 def states_of(path, column):
     for number, state in enumerate(column):
-        if state not in (SOLVED, SOLVED_AGAIN, FALSE):
-            raise TableError(f"{path}: state {state:g} in row {number + 1}, where 0, 1 or 2 is expected")
+        if state not in (SOLVED, SOLVED_AGAIN, FALSE, CONFIRMED):
+            raise TableError(f"{path}: state {state:g} in row {number + 1}, where 0 to 3 is expected")
     return [int(state) for state in column]
 
 
@@ -80,10 +80,10 @@ def suspects(labels, values, states, supplies, tolerance=TOLERANCE_V):
     for label, value, state, supply, deviation in zip(labels, values, states, supplies,
                                                       deviations(values, states, supplies)):
         if state == FALSE:
-            reasons.append(f"{label} stayed false after three methods, vref {value:.6g} V")
+            reasons.append(f"{label} stayed false after four methods, vref {value:.6g} V")
         elif not 0 <= value <= supply:
             reasons.append(f"{label} reads vref {value:.6g} V, outside 0 V to the supply of {supply:g} V")
-        elif deviation > tolerance:
+        elif state != CONFIRMED and deviation > tolerance:
             reasons.append(f"{label} reads vref {value:.6g} V, {deviation * 1000:.1f} mV off the curve "
                            f"of its neighbours")
     return reasons

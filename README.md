@@ -216,6 +216,24 @@ The trim-code sweep runs an operating point at each of the 32 codes, with the tr
 
 The step grows with the PTAT current, 3.31 / 1.93 = 1.71 = 398 K / 233 K, because ngspice applies no temperature coefficient to res_xhigh_po with the combined library. At tt, 27 C and 3.3 V the steps are 2.497 to 2.502 mV over a range of 77.4 mV.
 
+### Trim routine and trim bench
+
+The part is trimmed at test by one reading of vref at 27 C with the trim code at mid-scale (16). `refcells/trim.py` predicts the part's vref at every code as the reading plus that code's offset from mid-scale in the nominal code table, takes the code whose prediction lies nearest the target, and clamps it to 0 to 31, reporting the error it expects. A prediction that lies exactly half an LSB from two codes goes to the lower code, whose vref is higher. A reading that is missing, not a number, or outside 0 V to the supply stops with an error, as does a table that is not 32 falling values. The target and the nominal table are constants of the typical part in the `[trim]` section of the design table, written by `.venv/bin/python -m refcells.brokaw.trimtable` from the trim deck at tt and 3.3 V with no mismatch: the target is the 27 C vref at which the box TC over -40 to 125 C is least, with the codes interpolated in steps of 1/100 of a code. It lies at code 15.95, 1.217895 V, where the box TC is 13.36 ppm/C.
+
+| constant | value |
+|---|---|
+| target vref at 27 C | 1.217895 V (code 15.95) |
+| code 0 / 16 / 31 at 27 C | 1.252140 / 1.217787 / 1.185577 V |
+| LSB at 27 C | 2.15 mV |
+
+The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the reading, the code and the sweep share one mismatch draw) reads every code at 27 C and over -40 to 125 C in 5 C steps, each code and each sweep starting from the nodeset. Its post script is the same routine: it picks the code from the mid-scale reading and prints code, clamped, reading_v, expected_error_mv, error_mv (the trimmed vref at 27 C less the target), tc_ppm (the box TC of the picked code over the whole range, against its 27 C value), margin_mv (how far inside the 27 C range of the 32 codes the target lies, negative outside) and bow_pct (the peak-to-peak of the picked code as a share of its 27 C value). Every point is checked against 0 V to the supply and against its neighbours in temperature and code, and a suspect is solved again by four methods in turn: gmin stepping, source stepping, a transient from its operating point, and a power-up from zero (see the design review, finding 15). A point that stays false makes the run print figures that fail every row, with the reason, rather than stop.
+
+| corner | code | tc_ppm | error_mv | margin_mv | bow_pct | points solved again |
+|---|---|---|---|---|---|---|
+TRIM_TABLE
+
+Over the 40 mismatch samples at tt the mid-scale reading has a mean of 1.21786 V and a sigma of 8.00 mV (hand analysis 7.74 mV), so three sigma is 24.0 mV, against a target that lies 32.3 mV inside the lower end of the 27 C range and 34.2 mV inside the upper end. The samples pick codes 6 to 23, read tc_ppm of 13.84 to 21.13 (sample 16) and margin_mv of 12.01 to 32.59 (sample 31), and land within -1.26 to +1.07 mV of the target. These figures depend on resistors with no temperature coefficient, which is how ngspice treats res_xhigh_po with the combined library. The bow of the nominal part, 0.223% at tt, misses the stretch row curvature_bow (0.18%), because a first-order Brokaw cell keeps the curvature of VBE.
+
 ### Figures
 
 Figures on the schematic, from the sign-off run (`signoff run signoff/brokaw.toml` on commit 8e5c793, SIGNOFF OPEN):
@@ -248,14 +266,14 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
 | output impedance 390 to 423 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
 | the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the schematic; the mirror's outputs have no cascode |
-| one sigma of ladder mismatch takes the major carry to 3.65 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md` | hand analysis; the trimsweep bench draws no mismatch, and its nominal largest step is 3.311 mV |
+| three sigma of ladder mismatch takes the major carry at tt and 125 C to 3.85 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md`, Trim | hand analysis; one sigma reaches 3.16 mV. The 40 samples of trim_step_mc read up to 3.67 mV (see Figures) |
 | the loop bench finds the core's bases by the schematic's instance name xarray | `refcells/brokaw/loop_bench.py` | the extracted netlist will need them found another way |
 | the structure check does not look at the rings of res_bias, npn_startup, comp_cap and res_null | `refcells/checks/structure.py` | not extended to the block's four later cells |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
-| the trim sweep's retry catches a false operating point only where vref lies outside 0 V to the supply | `xschem/tb_trimsweep.sch` | it happened at sample 14 of trim_step_mc (tt, 125 C, 3.6 V), where code 20 read 0.604 V and the largest step 589 mV; such a point fails the row rather than passing it, and the trim issue solves each code from the nodeset |
-| trim_step_mc: the trim sweep at tt, 125 C and 3.6 V over the 40 samples reads up to 4.21 mV on the valid samples (sample 30) against 4 mV | row trim_step_mc, on `signoff/pending` | missed on the schematic; the nominal largest step is 3.311 mV, and ladder mismatch adds to the major carry. The trim issue resizes the ladder |
+| the trim-code sweep and the temperature sweep keep no point on the agreement of two methods, as the trim bench does | `xschem/tb_trimsweep.sch`, `xschem/tb_tempsweep.sch` | a true point beside a run of false neighbours can use up its three methods and be marked false, which fails the row rather than passing it; it was not seen in the runs of this issue |
+| the nominal part's bow is 0.223% at tt against 0.18% | stretch row curvature_bow | missed on the schematic; the cell has no curvature correction |
 | the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
-| one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V on the valid runs, inside 1.17 to 1.27 V, and the copy failed the run only through false operating points in the temperature sweep (vref at -3.8 V). The reading is about 30 mV low, inside the trim range, so the one-point trim is expected to absorb it; the trim bench's figures for it go here once that bench exists |
+| one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V, inside 1.17 to 1.27 V. The trim absorbs it: the trim bench on the patched netlist at tt reads 1.1861 V at mid-scale, picks code 1 and gives 17.6 ppm/C, an error of -1.64 mV and a range margin of 0.37 mV, all inside their rows (a run of this issue's test helper, not a sign-off). The routine expected +0.44 mV, because the fault's code table differs from the nominal one |
 | one of the twelve compensation-capacitor fingers removed, from the same draw | stretch row loop_phase_margin only | the worst phase margin falls from 50.4 to 46.4 degrees and PSRR and start-up do not change, so no binding row catches it |
 | one trim switch finger at L = 0.25 um, from the same draw | the simulator only | ngspice refuses it because the model has no bin for that length; no check of the project sees it, and DRC will once the block has a layout |
 | one ladder switch's body opened, from the same draw | none | no figure changes; the fault is benign |
