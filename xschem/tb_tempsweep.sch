@@ -232,7 +232,7 @@ while rounds < limit
       echo $&tnow C read $&value V and is run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 0.1u 20u
+      tran 1u 20u
       let last = length(v(vref)) - 1
       let vrefs[k] = v(vref)[last]
       let idds[k] = -i(vvdd)[last] * 1e6
@@ -242,7 +242,7 @@ while rounds < limit
     end
     if method = 4
       echo $&tnow C read $&value V and is powered up from zero for 50 us
-      tran 0.1u 50u uic
+      tran 1u 50u uic
       let last = length(v(vref)) - 1
       let vrefs[k] = v(vref)[last]
       let idds[k] = -i(vvdd)[last] * 1e6

@@ -268,13 +268,13 @@ while rounds < limit
       echo code $&ncode at $&tnow C read $&previous V, run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 0.1u 20u
+      tran 1u 20u
       let last = length(v(vref)) - 1
       let value = v(vref)[last]
     end
     if method = 4
       echo code $&ncode at $&tnow C read $&previous V, powered up from zero for 50 us
-      tran 0.1u 50u uic
+      tran 1u 50u uic
       let last = length(v(vref)) - 1
       let value = v(vref)[last]
     end

@@ -211,7 +211,7 @@ while rounds < limit
       echo code $&n read $&value V and is run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 0.1u 20u
+      tran 1u 20u
       let last = length(v(vref)) - 1
       let vrefs[n] = v(vref)[last]
       setplot const
@@ -219,7 +219,7 @@ while rounds < limit
     end
     if method = 4
       echo code $&n read $&value V and is powered up from zero for 50 us
-      tran 0.1u 50u uic
+      tran 1u 50u uic
       let last = length(v(vref)) - 1
       let vrefs[n] = v(vref)[last]
       setplot const

@@ -160,13 +160,14 @@ The loop is broken at the core's bases (xarray's pins on vref). A break at the o
 
 | bench | kind | prints | rows | runs in the sign-off | time of one run |
 |---|---|---|---|---|---|
-| tempsweep | deck from `xschem/tb_tempsweep.sch`: DC sweep of temperature from -40 to 125 C in 5 C steps at mid-scale, bias outputs into 1.0 V | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 2.0 s |
+| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | TEMPSWEEP_TIME |
 | psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 1.6 s |
 | loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 1.7 s |
 | startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.7 s |
 | linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 9.2 s |
 | loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 8.6 s |
-| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_monotonic | 25 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point) | 2.1 s |
+| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | TRIMSWEEP_TIME |
+| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code at 27 C, then every code over -40 to 125 C in 5 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | TRIM_TIME |
 
 The times are single ngspice runs at tt on this machine, each on one thread, with the kit's library loading included.
 
@@ -204,17 +205,9 @@ A step of 0.9 V in 1 us moves vref by 0.40 to 0.62 V. On the up step vref follow
 
 ### Trim-code sweep
 
-The trim-code sweep runs an operating point at each of the 32 codes, with the trim inputs high at the supply. A code whose operating point lands outside 0 V to the supply is solved again by gmin stepping alone. This happened at code 29 of fs_hot (125 C, 2.7 V) and of sf_cold (125 C, 3.6 V), where ngspice first found vref at -4.7 V and -2.9 V. step_max_mv is the largest absolute change between adjacent codes, step_min_mv the smallest change in the trim direction (a higher code lowers vref), so a step backwards reads negative, and range_mv the span of the 32 codes. The sweep runs at reltol 1e-5, because at the default of 1e-3 vref at tt was up to 0.43 mV away from a run at 1e-6.
+The trim-code sweep runs an operating point at each of the 32 codes, with the trim inputs high at the supply, each from the nodeset after a `reset`, because an operating point that follows another code can land on a false solution. Each code is then checked against 0 V to the supply and against the mean of its two neighbours (the line through the two nearest at an end) within 20 mV, and the worst code outside is solved again by gmin stepping, source stepping, a transient from its operating point, and a power-up from zero, in that order. A code on which the power-up agrees with another method within 0.1 mV stands; one that none of them bring back stays false, and the post script then prints its reason and figures that fail the rows. step_max_mv is the largest absolute change between adjacent codes, step_min_mv the smallest change in the trim direction (a higher code lowers vref), so a step backwards reads negative, and range_mv the span of the 32 codes. The sweep runs at reltol 1e-5, because at the default of 1e-3 vref at tt was up to 0.43 mV away from a run at 1e-6.
 
-| corner | step_max_mv at -40 C (2.7 / 3.6 V) | step_max_mv at 125 C (2.7 / 3.6 V) | step_min_mv, least | range_mv at -40 and 125 C |
-|---|---|---|---|---|
-| tt | 1.932 / 1.933 | 3.307 / 3.308 | 1.928 | 59.8 to 59.9 and 102.0 to 102.3 |
-| ss_cold | 1.930 / 1.931 | 3.306 / 3.306 | 1.926 | 59.7 to 59.8 and 102.0 to 102.2 |
-| ff_hot | 1.937 / 1.938 | 3.310 / 3.311 | 1.933 | 60.0 and 102.0 to 102.4 |
-| fs_hot | 1.936 / 1.938 | 3.309 / 3.309 | 1.930 | 59.9 to 60.0 and 101.9 to 102.3 |
-| sf_cold | 1.930 / 1.931 | 3.306 / 3.307 | 1.928 | 59.8 and 102.1 to 102.3 |
-
-The step grows with the PTAT current, 3.31 / 1.93 = 1.71 = 398 K / 233 K, because ngspice applies no temperature coefficient to res_xhigh_po with the combined library. At tt, 27 C and 3.3 V the steps are 2.497 to 2.502 mV over a range of 77.4 mV.
+TRIMSWEEP_TABLE
 
 ### Trim routine and trim bench
 
