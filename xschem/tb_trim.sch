@@ -62,6 +62,10 @@ let codes = vector(npoint) * 0
 let temperatures = vector(npoint) * 0
 let states = vector(npoint) * 0
 let tries = vector(npoint) * 0
+let devs = vector(npoint) * 0
+let todo = vector(npoint)
+let ntodo = 0
+let m = 0
 let first = vector(npoint) * 0 - 1000
 let second = vector(npoint) * 0 - 1000
 let third = vector(npoint) * 0 - 1000
@@ -169,12 +173,15 @@ end
 * 110 C all settled near -3.5 V. A power-up that agrees with one of the other methods keeps the
 * point (state 3), since a true point beside false neighbours looks off their line; a point still
 * off after all four stays false (state 2) and leaves its neighbours' lines.
+
+* the deviation of every point first, then only of the point solved again and of those whose
+* lines pass through it, because a pass over all of them takes the interpreter about a second
 let rounds = 0
+let ntodo = npoint
 while rounds < limit
-  let worst = 0
-  let worst_point = -1
-  let k = 0
-  while k < npoint
+  let m = 0
+  while m < ntodo
+    let k = todo[m]
     let deviation = 0
     let value = vrefs[k]
     let index = k % ntemp
@@ -225,14 +232,16 @@ while rounds < limit
         end
       end
     end
-    if deviation > worst
-      let worst = deviation
-      let worst_point = k
-    end
-    let k = k + 1
+    let devs[k] = deviation
+    let m = m + 1
   end
+  let worst = vecmax(devs)
   if worst <= tolerance
     break
+  end
+  let worst_point = 0
+  while devs[worst_point] < worst
+    let worst_point = worst_point + 1
   end
 
   let k = worst_point
@@ -303,6 +312,25 @@ while rounds < limit
       echo code $&ncode at $&tnow C kept at $&value V, where the power-up agrees with another method
     end
   end
+
+  * the point itself and the two nearest on each side in temperature and in code
+  let todo[0] = k
+  let ntodo = 1
+  let index = k % ntemp
+  let m = -2
+  while m <= 2
+    if m <> 0
+      if (index + m >= 0) & (index + m < ntemp)
+        let todo[ntodo] = k + m
+        let ntodo = ntodo + 1
+      end
+      if (ncode + m >= 0) & (ncode + m < 32)
+        let todo[ntodo] = k + m * ntemp
+        let ntodo = ntodo + 1
+      end
+    end
+    let m = m + 1
+  end
   let rounds = rounds + 1
 end
 if worst > tolerance
@@ -315,7 +343,7 @@ while k < npoint
   let codes[k] = floor(k / ntemp)
   let temperatures[k] = temps[k % ntemp]
   let supplies[k] = high
-  if states[k] = 1
+  if (states[k] = 1) | (states[k] = 3)
     let solved_again = solved_again + 1
   end
   if states[k] = 3
