@@ -53,10 +53,12 @@ its covering run exists and passes.
        other at all five corners and at -40, 27 and 125 C. The base current
        is drawn from vref, not from the mirror, and is 0.94% to 10.6% of the
        branch current. In the sign-off run (``signoff run
-       signoff/brokaw.toml``, SIGNOFF OPEN) the temperature sweep gives an
-       untrimmed box TC of 21.5 to 23.3 ppm/C at mid-scale at every corner and
-       supply, against 68 to 200 ppm/C after trim in the follower form. The
-       trim bench, and so tc_trimmed, is not built.
+       signoff/brokaw.toml`` on commit 918cfab, SIGNOFF OPEN) the trim
+       bench reads tc_trimmed at 13.4 to 15.4 ppm/C at the five corners,
+       against 68 to 200 ppm/C after trim in the follower form, and the
+       temperature sweep gives an untrimmed box TC of 13.2 to 14.4 ppm/C at
+       mid-scale at every corner and supply. It stays partly covered until
+       the layout is judged.
    * - 2
      - The spread budget has no term for PMOS mirror mismatch.
      - high
@@ -67,10 +69,15 @@ its covering run exists and passes.
        larger LSB and a three-sigma margin inside the trim range.
      - 40-sample schematic run of tc_trimmed_mc and trim_range_mc before
        layout, and a hand-analysis test of the mirror term.
-     - Partly covered. The mirror is 128/8 um a device, and the hand analysis
-       (``make hand``, ``doc/hand_analysis.md``) gives a mirror error sigma
-       of 0.73% and 3.65 mV of Vref sigma from it, checked against a hand
-       formula in ``tests/test_hand.py``. The 40-sample runs are not built.
+     - Covered on the schematic. The mirror is 128/8 um a device, and the
+       hand analysis (``make hand``, ``doc/hand_analysis.md``) gives a mirror
+       error sigma of 0.73% and 3.61 mV of Vref sigma from it, checked
+       against a hand formula in ``tests/test_hand.py``, and 7.74 mV of Vref
+       sigma in all. Over the 40 samples of the sign-off run on commit
+       918cfab the mid-scale reading at 27 C has a sigma of 8.00 mV,
+       tc_trimmed_mc reads at most 21.1 ppm/C (sample 16) and trim_range_mc
+       at least 12.0 mV (sample 31). The target lies 32.3 and 34.2 mV inside
+       the two ends of the range, more than three sigma (24.0 mV).
    * - 3
      - In the follower form, the Early effect of Q2 limits PSRR.
      - high
@@ -210,21 +217,19 @@ its covering run exists and passes.
      - Nominal LSB of about 2.5 mV at 27 C (3.3 mV at 125 C). The hand
        analysis carries the segment mismatch into the step budget.
      - Hand analysis of the ladder, and the trimsweep bench at 125 C.
-     - Partly covered. The LSB is 316.5 ohm, 2.50 mV at 27 C and 3.27 to
-       3.29 mV at 125 C at the five corners (``doc/hand_analysis.md``). Unit
-       mismatch gives the major carry a sigma of 0.37 mV at 125 C, so one
-       sigma reaches 3.65 mV, past the 3.5 mV budget though inside the 4 mV
+     - Covered on the schematic. The ladder unit is now 5.73 x 3.0 um, so
+       the LSB is 272.4 ohm, 2.15 mV at 27 C and 2.81 to 2.82 mV at 125 C at
+       the five corners (``doc/hand_analysis.md``). Unit mismatch gives the
+       major carry a sigma of 0.34 mV at 125 C, so one sigma reaches 3.16 mV
+       and three sigma 3.85 mV, past the 3.5 mV budget but inside the 4 mV
        limit. ``tests/test_trim_ladder_sim.py`` runs the ladder's own netlist
        in ngspice at ss with high resistors, 125 C, 2.7 and 3.6 V: every code
-       is within 1% of the hand value and the largest step is the major
-       carry, 3.29 mV at both supplies. The trimsweep bench
-       (``xschem/tb_trimsweep.sch``) runs all 32 codes at every corner, at
-       2.7 and 3.6 V and at -40 and 125 C. In the sign-off run on commit
-       8e5c793 its largest step is 3.311 mV (ff_hot, 125 C, 3.6 V), inside
-       the budget and the limit, and its smallest is 1.926 mV. The bench draws
-       no mismatch, so the 3.65 mV at one sigma remains a hand figure. The
-       trim_switch_shorted fault is caught there with steps of 9.64 to
-       16.52 mV.
+       at 2.7 V is within 1% of the hand value and the largest step is the
+       major carry, 2.83 mV at both supplies. In the sign-off run on commit
+       918cfab the trimsweep bench reads a largest step of 2.841 mV (ff_hot,
+       125 C, 3.6 V) at the corners and of up to 3.67 mV (sample 30) over the
+       40 samples of trim_step_mc. The trim_switch_shorted fault is caught
+       there with steps of 8.28 to 14.17 mV.
    * - 11
      - At the 8.62 um cell pitch of the plan, the NPN units break the deep
        n-well spacing and short their collectors together.
@@ -258,8 +263,10 @@ its covering run exists and passes.
      - The trim routine, the trim bench and the 40-sample schematic Monte
        Carlo come before the layout, with both TC fault entries.
      - Order of work.
-     - Open. The trim bench is not built, and both TC entries are on
-       ``signoff/pending``.
+     - Covered on the schematic. The trim routine, the trim bench, the
+       40-sample rows and both TC entries are built. In the sign-off run on
+       commit 918cfab npn_ratio_4to1_tc is caught with tc_trimmed at 449.7 to 453.4
+       ppm/C and r2_unit_removed at 232.0 to 234.9 ppm/C at the five corners.
    * - 14
      - The accumulation capacitor's full value was overstated at 125 C.
      - medium
@@ -284,8 +291,12 @@ its covering run exists and passes.
        failing figures with the reason instead of stopping.
      - Trim bench test on the sample-14 case and on the 4:1 copy at ff_hot;
        tempsweep on the same rule.
-     - Open. The sign-off run on commit 1d93cf8 reads the same false point
-       (trim_step_mc, 589.37 mV at sample 14); the trim bench is not built.
+     - Covered on the schematic. The three benches follow the rule (see
+       `Operating points of the trim bench (finding 15)`_).
+       ``tests/test_false_points.py`` replays sample 14 with the trim sweep
+       of today and reads steps under 5 mV with no false code, and
+       ``tests/test_trim_bench.py`` runs the 4:1 copy at ff_hot, which exits
+       cleanly with tc_ppm over 50. In ``make mc SAMPLES=300`` on commit 117b923 no point of the trim, trimsweep or tempsweep runs stayed false.
    * - 16
      - The trim step fails 4 mV at 125 C under mismatch, and no row held it.
      - high
@@ -294,9 +305,12 @@ its covering run exists and passes.
      - The locked row trim_step_mc; the ladder sized so the 125 C step holds
        4 mV at three sigma of the hand analysis.
      - The trim_step_mc row; a hand-analysis test of the carry sigma.
-     - Open. The row is in the lock and in ``signoff/brokaw.limits.toml``;
-       the sign-off run on commit 1d93cf8 reads up to 4.21 mV on the valid
-       samples (sample 30), and the ladder is not resized yet.
+     - Covered on the schematic. The ladder unit is shortened from 3.5 to
+       3.0 um, so the hand analysis puts three sigma of the carry at
+       3.85 mV (``tests/test_hand.py`` checks the carry sigma by hand). The
+       sign-off run on commit 918cfab reads trim_step_mc at up to 3.67 mV
+       (sample 30), and ``make mc SAMPLES=300`` on commit 117b923 up to
+       3.69 mV (sample 242).
    * - 17
      - The block's layout cannot be checked as a library cell while its rows
        still judge the schematic.
@@ -317,7 +331,10 @@ its covering run exists and passes.
        temperature curve at -40, 27 and 125 C within 0.05 mV, at ss_cold and
        ff_hot.
      - The trim bench's test.
-     - Open. The trim bench is not built.
+     - Covered. ``tests/test_trim_bench.py`` compares the trim deck's
+       mid-scale values with the tempsweep bench at -40, 27 and 125 C within
+       0.05 mV at ss_cold and ff_hot, and checks that they move by more than
+       a code over the range.
    * - 19
      - The removed R2 unit could be one the trim absorbs.
      - medium
@@ -325,7 +342,11 @@ its covering run exists and passes.
        inside the trim room, so tc_trimmed passes.
      - r2_unit_removed takes one of R2's three series units.
      - The r2_unit_removed fault.
-     - Open. The fault is not planted; it is on ``signoff/pending``.
+     - Covered on the schematic. The patch takes a series unit out of the
+       design table's string, so any layout built from the table follows.
+       Vref falls from 1.2178 to 1.1056 V at mid-scale at tt, the code clamps
+       at 0, and the sign-off run on commit 918cfab reads tc_trimmed at
+       232.0 to 234.9 ppm/C at the five corners.
 
 Follower base current (finding 1)
 ---------------------------------
@@ -426,201 +447,20 @@ The trim ladder adopts a nominal LSB of about 2.5 mV at 27 C (3.3 mV at
 covers the stated spread. The hand analysis must carry the segment mismatch
 into the step budget.
 
-NPN array pitch (finding 11)`_.
-     - Units on a 14.2 um pitch with substrate tap lines in the gaps between
-       units.
-     - drc and lvs of npn_array and npn_array_ring in
-       ``signoff run signoff/brokaw.toml``.
-     - Fixed. drc, lvs and pex pass for both cells in that run.
-   * - 12
-     - A fault whose build line runs the sign-off nests a sign-off in every
-       fault copy.
-     - high
-     - With no build line the patched copy simulates the old netlist, and with
-       ``build = "make"`` every copy runs a whole sign-off.
-     - ``make views`` builds every view and runs nothing else, and every
-       ``[[fault]]`` names it as its build line.
-     - Every ``[[fault]]`` entry, and the CI time table.
-     - Fixed for the four faults planted so far (guard_ring_deleted,
-       npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted),
-       which the sign-off run of ``.ci/run`` on a clean clone of commit
-       1d93cf8, held to 2 cores, catches in 70 s.
-   * - 13
-     - The TC faults and the pre-layout Monte Carlo were scheduled before
-       their bench.
-     - high
-     - r2_unit_removed and the TC entry of npn_ratio_4to1 can fail only
-       tc_trimmed, whose figure comes from the trim bench.
-     - The trim routine, the trim bench and the 40-sample schematic Monte
-       Carlo come before the layout, with both TC fault entries.
-     - Order of work.
-     - Open. The trim bench is not built, and both TC entries are on
-       ``signoff/pending``.
-   * - 14
-     - The accumulation capacitor's full value was overstated at 125 C.
-     - medium
-     - A 20 x 20 um pfet_g5v0d10v5 reads 0.75 to 0.93 pF at 0.5 V and 125 C,
-       not 1.07 to 1.13 pF.
-     - The study takes each corner's capacitance from the model at its bias.
-     - The compensation study's table.
-     - Covered. ``doc/compensation.md`` reads every capacitor at its own bias
-       at each corner and at -40, 27 and 125 C. The chosen 12 fingers of
-       16/8 um present 3.27 to 4.28 pF, the least at fs_hot and 125 C.
-       ``tests/test_compensation.py`` checks the reading against Cox W L
-       from the model file's oxide within 10%.
-   * - 15
-     - A false operating point can void the trim bench, so a TC fault counts
-       as no catch and a clean run fails at random.
-     - high
-     - In the trim sweep under mismatch at tt, 125 C and 3.6 V, sample 14
-       reads vref 0.604 V at code 20, inside 0 V to the supply, so the
-       out-of-range retry misses it and the largest step reads 589 mV.
-     - A retry ladder of different methods, a check of each point against
-       0 V to the supply and its neighbours, and a post script that prints
-       failing figures with the reason instead of stopping.
-     - Trim bench test on the sample-14 case and on the 4:1 copy at ff_hot;
-       tempsweep on the same rule.
-     - Open. The sign-off run on commit 1d93cf8 reads the same false point
-       (trim_step_mc, 589.37 mV at sample 14); the trim bench is not built.
-   * - 16
-     - The trim step fails 4 mV at 125 C under mismatch, and no row held it.
-     - high
-     - The major carry is 3.31 mV at 125 C with a hand sigma of about
-       0.35 mV from unit mismatch, so 4 mV sits at about 1.9 sigma.
-     - The locked row trim_step_mc; the ladder sized so the 125 C step holds
-       4 mV at three sigma of the hand analysis.
-     - The trim_step_mc row; a hand-analysis test of the carry sigma.
-     - Open. The row is in the lock and in ``signoff/brokaw.limits.toml``;
-       the sign-off run on commit 1d93cf8 reads up to 4.21 mV on the valid
-       samples (sample 30), and the ladder is not resized yet.
-   * - 17
-     - The block's layout cannot be checked as a library cell while its rows
-       still judge the schematic.
-     - high
-     - Giving brokaw its GDS moves every row to the extracted netlist, where
-       the schematic-only patches of startup_disconnected and
-       trim_switch_shorted no longer reach.
-     - The layout step gives brokaw its GDS and the two faults their layout
-       sides together.
-     - A sign-off run with the block's GDS, every fault caught.
-     - Open. The block has no layout.
-   * - 18
-     - Nothing checked that the trim deck really steps temperature.
-     - medium
-     - A deck that sets each temperature where the setting does not take
-       effect reads a near-zero TC at the four outer corners.
-     - A test that the trim deck's mid-scale values equal tempsweep's DC
-       temperature curve at -40, 27 and 125 C within 0.05 mV, at ss_cold and
-       ff_hot.
-     - The trim bench's test.
-     - Open. The trim bench is not built.
-   * - 19
-     - The removed R2 unit could be one the trim absorbs.
-     - medium
-     - Taking a unit out of R2's parallel triple moves vref by about +18 mV,
-       inside the trim room, so tc_trimmed passes.
-     - r2_unit_removed takes one of R2's three series units.
-     - The r2_unit_removed fault.
-     - Open. The fault is not planted; it is on ``signoff/pending``.
+NPN array pitch (finding 11)
+----------------------------
 
-Follower base current (finding 1)
----------------------------------
+The plan places the NPN units at their cell pitch of 8.62 um, which makes the
+guarded array about 50 x 50 um. Each npn_05v5 unit of the kit carries a separate
+deep n-well, 7.82 um square, and rule dnwell.3 requires 6.3 um between deep
+n-wells. Abutted units would also merge their n-well collars and join the
+collectors of Q1, Q2 and the dummies.
 
-The basic cell in The Brokaw Cell, section "The Brokaw Cell", takes its output
-from an NPN emitter follower on the collector of Q1. The base current of the
-follower is drawn from the mirror output and upsets the equal currents of Q1
-and Q2. At tt it is 3% of the branch current at 27 C and 9% at -40 C. At the
-low-resistor corners it reaches 21% at -40 C. After trim the TC is 68 ppm/C at
-the high-resistor corners and 179 to 200 ppm/C at the low-resistor corners,
-and the untrimmed Vref falls to 1.126 V. The same core with an ideal buffer
-gives 11.5 to 12.4 ppm/C.
-
-The follower form comes back only with a matched cancellation of its base
-current, of the kind described in section "Designing a Brokaw Cell for Low
-Supply Voltages". The change to the two-stage form leaves the compensation of
-its loop as an open design item. A MOS capacitor between c2 and vref sees
-almost no bias at 2.7 V. The schematic study therefore compares a capacitor to
-a low-impedance node of the first stage, series MOS capacitors with a biased
-midpoint, and a capacitor sized for its depletion value, and records the phase
-margin of each attempt at each corner.
-
-Mirror mismatch (finding 2)
----------------------------
-
-The kit gives pfet_g5v0d10v5 a threshold mismatch of 12 mV um. With a 10/2
-mirror the Vref sigma is 22.9 mV and trim_range_mc fails. A 32/4 mirror still
-leaves 64 ppm/C after trim in 40 samples, because the mirror offset is not
-PTAT and the one-point trim turns part of it into slope.
-
-The hand analysis carries a mirror term, and the mirror devices are about
-128/8 um, which gives 27.6 ppm/C and a spread of +16/-13 mV in 40 samples. To
-cover the range, the LSB was raised to 2.8 mV at 27 C (3.7 mV at 125 C), and
-the range keeps a margin of three sigma. Finding 10 lowers this LSB again.
-
-Start-up final value (finding 4)
---------------------------------
-
-With the emitter of the start-up NPN cut, the operating point of the cell is
-the zero state. A 1% band built around that point sits near 0 V, and the row
-passes. With a 1 ms ramp a good cell settles about 150 us before the ramp
-passes 2.7 V, so a signed settle time is negative and the row fails.
-
-The final value is therefore taken from an operating point of the clean cell
-with a nodeset on vref, and the bench fails when that value is below 1 V. The
-settle time is floored at zero, and the bench prints the remaining run time
-when vref does not settle. The instant from which the settle time is measured
-is set by finding 9.
-
-The schematic shows that a cell without its start-up branch does not always
-stay in the zero state during a transient. With the emitter cut, the 1 us ramp
-leaves vref at 0.02 to 0.11 V at tt, ss_cold and sf_cold, and the row fails
-there. At ff_hot and fs_hot, and on every 30 us and 1 ms ramp, the cut cell
-still starts within 0.3 to 8.7 us (sign-off run on commit 8e5c793). The fault is
-therefore caught by the fast ramp at 27 C and below.
-
-Start-up settling instant (finding 9)
--------------------------------------
-
-The plan takes settle_us at the last exit of vref from the 1% band. Three
-cases show how that passes a bad start-up:
-
-* With a 1 us ramp, vref rises through the band at 2 us, leaves it at the top
-  at 3 us and returns for good at 300 us. The last exit is at 3 us, so the
-  bench prints about 2 us and passes, while the true figure is about 299 us.
-* If vref enters the band at 10 us, drops out at 20 us and never returns, the
-  bench prints about 19 us and passes. The remaining-run-time rule applies
-  only to a vref that does not enter the band at all.
-* A slow rise with no overshoot has no exit from the band, and no figure
-  is defined.
-
-The start-up bench adopts this rule. settle_us is the time of the last entry
-of vref into the 1% band after which vref stays inside until the end of the
-run, minus the instant the ramp passes 2.7 V, floored at zero. When vref is
-outside the band at the end of the run, the bench prints the remaining run
-time, which is above 100 us and fails the specification's 100 us limit.
-
-Trim LSB and ladder mismatch (finding 10)
------------------------------------------
-
-Because the LSB is PTAT, 2.8 mV at 27 C becomes about 3.7 mV at 125 C
-(2.8 x 398/300). That is above the 3.5 mV budget for the largest step at
-125 C, major carry included, although still under the specification's 4 mV.
-The trim_step row draws no mismatch samples. At the major carry (code 15 to
-16) the 16-LSB segment drops about 59 mV. Even when it is built from five
-1.41 x 10 um units of 1.2% each, its sigma is about 0.55%, or 0.3 mV, and a
-one-sigma error brings the step to the 4 mV limit.
-
-The PTAT scaling was checked on the array's own netlist. The delta VBE test of
-the NPN array (``tests/test_npn_array_sim.py``, tt, 4 uA in each side) gives
-56.18 mV at 27 C and 74.60 mV at 125 C, a ratio of 1.328, so an LSB of 2.8 mV
-at 27 C is 3.72 mV at 125 C. The ratio holds for any ladder of
-res_xhigh_po units, because R1 and the ladder are of the same material and
-ngspice applies no temperature coefficient to it with these models.
-
-The trim ladder adopts a nominal LSB of about 2.5 mV at 27 C (3.3 mV at
-125 C). The range is then about -40 to +37 mV around mid-scale, which still
-covers the stated spread. The hand analysis must carry the segment mismatch
-into the step budget.
+The units are placed on a 14.2 um pitch (7.82 + 6.3 = 14.12 um, rounded up),
+and substrate tap lines run in the gaps between them. The array then measures
+about 76 x 66 um. The sign-off run reports npn_array.area_um2 = 5008.5 and
+npn_array_ring.area_um2 = 5670.9, which puts the array at about 5,700 um2 inside
+its guard ring.
 
 Operating points of the trim bench (finding 15)
 -----------------------------------------------
@@ -642,32 +482,23 @@ source stepping, then 20 us of transient from its operating point with the
 supply held, and last by a power-up from zero with the supply stepped on. In
 mismatch sample 40 at tt a sweep left the true curve for whole runs of
 points, and the true point of code 27 at 125 C looked off the line of its
-false neighbours until every method was spent on it. Two of them had agreed
-on it, so any two methods that agree within 0.1 mV now keep a point. In
-samples 110 and 260 of a 300-sample run, one point at 115 C (codes 27 and
-26) settled near -3.5 V by gmin stepping, source stepping, the transient from
-the operating point and a continuation from 110 C alike; only the power-up
-found the true point, which lies on the line of its neighbours. A point
-still off after all four methods is false: the post script prints the
-reason and figures that fail their rows, and exits 0, because a voided run
-counts as no catch under a fault. The trim-code sweep and the temperature
-sweep check and solve their points again in the same way, over codes and
-over temperature, with a 20 mV tolerance and without the rule of two
-agreeing methods.
+false neighbours until every method was spent on it, although gmin stepping
+and the transient had both found it. In samples 110 and 260 of a 300-sample
+run, one point at 115 C (codes 27 and 26) settled near -3.5 V by gmin
+stepping, source stepping, the transient from the operating point and a
+continuation from 110 C alike; only the power-up found the true point,
+which lies on the line of its neighbours. A point on which the power-up
+agrees with one of the other three methods within 0.1 mV is therefore kept
+off the line. A point that none of the four brings back is false: the post
+script prints the reason and figures that fail their rows, and exits 0,
+because a voided run counts as no catch under a fault. The trim-code sweep
+and the temperature sweep follow the same ladder and keep rule, over codes
+and over temperature, with a 20 mV tolerance; sample 54 of the same
+300-sample run showed why, with a run of false points at 100 to 115 C that
+lay smoothly between themselves and left the true points on either side
+looking off their line.
 
-NPN array pitch (finding 11)
-----------------------------
-
-The plan places the NPN units at their cell pitch of 8.62 um, which makes the
-guarded array about 50 x 50 um. Each npn_05v5 unit of the kit carries a separate
-deep n-well, 7.82 um square, and rule dnwell.3 requires 6.3 um between deep
-n-wells. Abutted units would also merge their n-well collars and join the
-collectors of Q1, Q2 and the dummies.
-
-The units are placed on a 14.2 um pitch (7.82 + 6.3 = 14.12 um, rounded up),
-and substrate tap lines run in the gaps between them. The array then measures
-about 76 x 66 um. The sign-off run reports npn_array.area_um2 = 5008.5 and
-npn_array_ring.area_um2 = 5670.9, which puts the array at about 5,700 um2 inside
-its guard ring.
-
-
+After the first pass the trim deck checks only the point solved again and
+the points whose lines pass through it, because a pass over all 1120 points
+takes the ngspice interpreter about a second. This cut one run with 61
+points solved again from 113 to 51 s with the same results.

@@ -9,12 +9,11 @@ On first use both commands make `.venv` with `python3.11`, called by that name, 
 
 refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives.
 
-The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run of `.ci/run` on a clean clone of commit 1d93cf8 (`signoff run signoff/brokaw.toml`, last line SIGNOFF OPEN, so nothing is signed off; see CI time):
+The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, last line SIGNOFF OPEN, so nothing is signed off; see CI time):
 
 - The block exists as a schematic only. It has no layout, so no row is judged on an extracted netlist, and every binding row stays on `signoff/pending`.
-- On the schematic, the rows vref_untrimmed_low, vref_untrimmed_high, trim_step, supply_current, psrr_1k and startup are met at every corner (see Figures).
-- trim_step_mc is missed on the schematic: the trim sweep at tt, 125 C and 3.6 V over the 40 samples reads up to 4.21 mV on the valid samples (sample 30) against 4 mV, and 589 mV at sample 14, where code 20 landed on a false operating point.
-- tc_trimmed, tc_trimmed_mc, trim_range and trim_range_mc are not measured, because the trim bench and the trim routine are not written, and model_tracking is not measured, because the Verilog-A model is not written.
+- On the schematic, every binding row but model_tracking is met at every corner, and the Monte Carlo rows tc_trimmed_mc, trim_range_mc and trim_step_mc are met over the 40 samples (see Figures). The part is trimmed at 27 C by the one-point routine in `refcells/trim.py`, and the trim bench reads the trimmed TC at 13.4 to 15.4 ppm/C at the corners.
+- model_tracking is not measured, because the Verilog-A model is not written.
 - The nine cells that the block places, and the NPN array bare, pass drc, lvs and pex (9 of 9 items each). Those checks leave out what the run's notes say: the antenna rules are not run, the density rules are not run (they run only on cells marked for them, and none is), and the extraction holds capacitances only, with no wire resistance.
 
 ## Primitives
@@ -124,7 +123,7 @@ The block is listed in `signoff/brokaw.toml` with no layout yet, so every row is
 
 ## Placing the block
 
-This section is for a designer who places `brokaw` in a larger circuit. The block is a schematic today (no layout), and every figure below is from the schematic, in the sign-off run on commit 1d93cf8 (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN). Where a figure depends on the resistors, note that ngspice applies no temperature coefficient to res_xhigh_po with the combined library, so a unit reads the same from -40 to 125 C.
+This section is for a designer who places `brokaw` in a larger circuit. The block is a schematic today (no layout), and every figure below is from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN). Where a figure depends on the resistors, note that ngspice applies no temperature coefficient to res_xhigh_po with the combined library, so a unit reads the same from -40 to 125 C.
 
 The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 to 125 C, the specification's. Every bench holds the trim inputs, vdd and vss at ideal sources, and loads vref with 2 pF (the loop bench with 0 and 10 pF).
 
@@ -132,21 +131,21 @@ The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 t
 |---|---|---|---|
 | vdd | supply | 2.7 to 3.6 V | the supply of the core, the output stage, the start-up branch and the two bias outputs |
 | vss | ground | 0 V | ground, the bottom of the resistor string and the trim ladder, the substrate taps of every ring and the NPN dummies |
-| vref | output | about 1.22 V; benches load it with 2 pF, the loop bench with 0 and 10 pF; no DC load was simulated | the reference: 1.2186 to 1.2250 V untrimmed over -40 to 125 C at every corner and supply; output impedance 390 to 423 ohm at 1 kHz, so drive only a high-impedance input such as a buffer's or a comparator's |
+| vref | output | about 1.22 V; benches load it with 2 pF, the loop bench with 0 and 10 pF; no DC load was simulated | the reference: 1.2144 to 1.2191 V untrimmed at mid-scale over -40 to 125 C at every corner and supply; output impedance 384 to 421 ohm at 1 kHz, so drive only a high-impedance input such as a buffer's or a comparator's |
 | trim[4:0] | input | 0 V or vdd | the trim code, trim[4] the most significant bit; each pin is the gate of an nfet_g5v0d10v5 switch and draws no DC current. A high bit closes its switch, shorts its segment of R2, and lowers vref. Mid-scale, code 16 (trim[4] high, the rest low), is the untrimmed part. Only levels at the rails were simulated; a level between them leaves the switch partly on |
 | ibias_a, ibias_b | output, current sourced from vdd | into a node held between 0.5 and 2.0 V; the tempsweep bench holds both at 1.0 V | two copies of the core's branch current, from single pfet_g5v0d10v5 devices with no cascode: the current changes by 3.8 to 7.5% from 0.5 to 2.0 V (stretch row bias_load_step, missed) |
 
-The trim step between adjacent codes is 2.50 mV at tt, 27 C and 3.3 V, over a range of 77.4 mV for the 32 codes (Trim-code sweep). The trim routine and the trim bench are not written yet, so no trimmed TC is measured; untrimmed, at mid-scale, the box TC over -40 to 125 C reads 21.5 to 23.3 ppm/C at the five corners and three supplies.
+The trim step between adjacent codes is 2.15 mV at tt, 27 C and 3.3 V, over a range of 66.6 mV for the 32 codes (Trim-code sweep). A part is trimmed by one reading of vref at 27 C at mid-scale, which `python -m refcells.trim READING SUPPLY` turns into a code (Trim routine and trim bench); after that trim the box TC over -40 to 125 C reads 13.4 to 15.4 ppm/C at the five corners and at most 21.1 ppm/C over the 40 mismatch samples, against 50 ppm/C. Untrimmed, at mid-scale, the box TC reads 13.2 to 14.4 ppm/C at the five corners and three supplies.
 
 The tempsweep bench prints ibias_27_ua, ibias_a's current at 27 C with its node at 1.0 V, and idd_max_ua, the most supply current over -40 to 125 C, which always falls at 125 C. ibias_b's device is the same size as ibias_a's and is held at the same 1.0 V, but no bench prints its current. The supply current includes both bias outputs.
 
 | corner | ibias_27_ua at 2.7 / 3.3 / 3.6 V | idd_max_ua at 2.7 / 3.3 / 3.6 V |
 |---|---|---|
-| tt | 3.97 / 4.06 / 4.10 | 26.9 / 27.7 / 28.1 |
-| ss_cold | 3.48 / 3.56 / 3.60 | 23.4 / 24.1 / 24.5 |
-| ff_hot | 4.56 / 4.66 / 4.71 | 31.5 / 32.4 / 32.9 |
+| tt | 3.97 / 4.06 / 4.10 | 26.9 / 27.7 / 28.0 |
+| ss_cold | 3.48 / 3.56 / 3.60 | 23.4 / 24.1 / 24.4 |
+| ff_hot | 4.56 / 4.66 / 4.71 | 31.5 / 32.4 / 32.8 |
 | fs_hot | 4.57 / 4.67 / 4.71 | 31.5 / 32.4 / 32.9 |
-| sf_cold | 3.47 / 3.56 / 3.60 | 23.4 / 24.1 / 24.4 |
+| sf_cold | 3.48 / 3.56 / 3.60 | 23.4 / 24.1 / 24.4 |
 
 The specification's supply_current row (at most 60 uA) is read at 3.3 V; at 3.6 V the most is 32.9 uA, at fs_hot. The branch current, and so the bias outputs, is in the design proportional to absolute temperature (delta VBE over R1), but no bench prints the bias current at other temperatures.
 
@@ -160,14 +159,14 @@ The loop is broken at the core's bases (xarray's pins on vref). A break at the o
 
 | bench | kind | prints | rows | runs in the sign-off | time of one run |
 |---|---|---|---|---|---|
-| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | TEMPSWEEP_TIME |
+| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 2.2 s |
 | psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 1.6 s |
 | loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 1.7 s |
 | startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.7 s |
 | linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 9.2 s |
 | loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 8.6 s |
-| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | TRIMSWEEP_TIME |
-| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code at 27 C, then every code over -40 to 125 C in 5 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | TRIM_TIME |
+| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 6.7 s |
+| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code at 27 C, then every code over -40 to 125 C in 5 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 42.7 s |
 
 The times are single ngspice runs at tt on this machine, each on one thread, with the kit's library loading included.
 
@@ -177,13 +176,15 @@ The start-up bench begins with one DC point at the full supply from `.nodeset v(
 
 | corner | final vref (V) | settle_us at 1 us | at 30 us | at 1 ms | peak vref at 1 us (V) |
 |---|---|---|---|---|---|
-| tt | 1.2230 | 7.44 | 6.33 | 0 | 2.65 |
-| ss_cold | 1.2203 | 13.80 | 0.69 | 0 | 2.11 |
-| ff_hot | 1.2214 | 4.11 | 8.17 | 0 | 2.70 |
-| fs_hot | 1.2218 | 3.05 | 0.31 | 0 | 2.07 |
-| sf_cold | 1.2200 | 12.30 | 8.68 | 0 | 2.57 |
+| tt | 1.2178 | 7.43 | 6.31 | 0 | 2.65 |
+| ss_cold | 1.2162 | 13.84 | 0.70 | 0 | 2.10 |
+| ff_hot | 1.2144 | 4.12 | 8.15 | 0 | 2.69 |
+| fs_hot | 1.2147 | 3.13 | 0.31 | 0 | 2.07 |
+| sf_cold | 1.2159 | 12.29 | 8.66 | 0 | 2.56 |
 
-With a 1 us ramp vref follows the supply through the output stage to 2.1 to 2.7 V before the loop pulls it back, and with a 30 us ramp it peaks at 1.26 to 1.80 V. No row of the specification bounds this overshoot, and a block fed from vref must tolerate it.
+These are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab, the peaks read from the waveforms that its start-up runs wrote.
+
+With a 1 us ramp vref follows the supply through the output stage to 2.1 to 2.7 V before the loop pulls it back, and with a 30 us ramp it peaks at 1.25 to 1.79 V. No row of the specification bounds this overshoot, and a block fed from vref must tolerate it.
 
 In normal operation the start-up transistor is off. `doc/hand_analysis.md` (section Start-up branch) gives its residual current, at the floor of ngspice's gmin (under 1.2 pA), and the branch current of 0.94 to 3.06 uA through the start-up resistor, within 0.2% of the hand value. A second copy of the block in the same deck, with the start-up transistor's emitter cut from vref, reads within 0.5 nV of the first at every corner and temperature (bound 0.1 mV at 27 C).
 
@@ -195,19 +196,29 @@ Both step benches read the plateau values at the end of each plateau and take th
 
 | corner | linereg_mv_per_v | dev_mv | line settle_us | ibias_change_pct | vref_dev_mv | load settle_us |
 |---|---|---|---|---|---|---|
-| tt | 0.211 | 504.5 | 6.73 | 5.39 | 8.96 | 2.07 |
-| ss_cold | 0.275 | 396.7 | 10.81 | 7.51 | 9.81 | 2.22 |
-| ff_hot | 0.140 | 611.2 | 3.70 | 3.80 | 8.34 | 1.89 |
-| fs_hot | 0.139 | 616.7 | 3.74 | 3.96 | 8.79 | 1.60 |
-| sf_cold | 0.276 | 396.3 | 10.66 | 7.13 | 9.81 | 2.31 |
+| tt | 0.212 | 499.4 | 6.73 | 5.39 | 8.90 | 2.06 |
+| ss_cold | 0.276 | 392.7 | 10.77 | 7.51 | 9.73 | 2.21 |
+| ff_hot | 0.140 | 608.2 | 3.72 | 3.80 | 8.28 | 1.87 |
+| fs_hot | 0.140 | 613.1 | 3.76 | 3.96 | 8.69 | 1.60 |
+| sf_cold | 0.276 | 392.2 | 10.63 | 7.13 | 9.75 | 2.29 |
 
-A step of 0.9 V in 1 us moves vref by 0.40 to 0.62 V. On the up step vref follows the supply through the output stage, and on the down step the output device turns off and vref falls to about 0.72 V at tt for about 3 us until the loop recovers. With trim[4] tied to the stepping supply instead, the line regulation reads 0.296 to 0.352 mV/V, because the switch's gate drive moves with the supply. The bias outputs lose 3.8 to 7.5% of their current when their drain rises from 0.5 to 2.0 V, which misses the stretch row bias_load_step (1%). The mirror's outputs are single 128/8 um devices with no cascode.
+These are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab.
+
+A step of 0.9 V in 1 us moves vref by 0.39 to 0.61 V. On the up step vref follows the supply through the output stage, and on the down step the output device turns off and vref falls to about 0.72 V at tt for about 3 us until the loop recovers. With trim[4] tied to the stepping supply instead, the line regulation reads 0.296 to 0.352 mV/V, because the switch's gate drive moves with the supply. The bias outputs lose 3.8 to 7.5% of their current when their drain rises from 0.5 to 2.0 V, which misses the stretch row bias_load_step (1%). The mirror's outputs are single 128/8 um devices with no cascode.
 
 ### Trim-code sweep
 
 The trim-code sweep runs an operating point at each of the 32 codes, with the trim inputs high at the supply, each from the nodeset after a `reset`, because an operating point that follows another code can land on a false solution. Each code is then checked against 0 V to the supply and against the mean of its two neighbours (the line through the two nearest at an end) within 20 mV, and the worst code outside is solved again by gmin stepping, source stepping, a transient from its operating point, and a power-up from zero, in that order. A code on which the power-up agrees with another method within 0.1 mV stands; one that none of them bring back stays false, and the post script then prints its reason and figures that fail the rows. step_max_mv is the largest absolute change between adjacent codes, step_min_mv the smallest change in the trim direction (a higher code lowers vref), so a step backwards reads negative, and range_mv the span of the 32 codes. The sweep runs at reltol 1e-5, because at the default of 1e-3 vref at tt was up to 0.43 mV away from a run at 1e-6.
 
-TRIMSWEEP_TABLE
+| corner | step_max_mv at -40 C (2.7 / 3.6 V) | step_max_mv at 125 C (2.7 / 3.6 V) | step_min_mv, least | range_mv at -40 and 125 C |
+|---|---|---|---|---|
+| tt | 1.661 / 1.662 | 2.837 / 2.838 | 1.657 | 51.4 to 51.5 and 87.5 to 87.8 |
+| ss_cold | 1.659 / 1.660 | 2.836 / 2.837 | 1.655 | 51.3 to 51.4 and 87.5 to 87.7 |
+| ff_hot | 1.665 / 1.666 | 2.839 / 2.841 | 1.662 | 51.5 to 51.6 and 87.5 to 87.8 |
+| fs_hot | 1.664 / 1.666 | 2.837 / 2.839 | 1.660 | 51.5 to 51.6 and 87.4 to 87.7 |
+| sf_cold | 1.659 / 1.661 | 2.837 / 2.838 | 1.657 | 51.4 and 87.6 to 87.8 |
+
+These are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab. The step grows with the PTAT current, 2.84 / 1.66 = 1.71 = 398 K / 233 K, because ngspice applies no temperature coefficient to res_xhigh_po with the combined library. At tt, 27 C and 3.3 V the steps are 2.147 to 2.151 mV over a range of 66.6 mV. Over the 40 samples of trim_step_mc (tt, 125 C, 3.6 V) the largest step is 2.760 to 3.668 mV, the worst at sample 30; with the 3.5 um ladder unit it was up to 4.21 mV.
 
 ### Trim routine and trim bench
 
@@ -223,32 +234,58 @@ The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the readin
 
 | corner | code | tc_ppm | error_mv | margin_mv | bow_pct | points solved again |
 |---|---|---|---|---|---|---|
-TRIM_TABLE
+| tt | 16 | 13.50 | -0.108 | 32.3 | 0.223 | 3 |
+| ss_cold | 17 | 15.35 | -1.068 | 31.1 | 0.253 | 16 |
+| ff_hot | 16 | 13.44 | -0.912 | 33.2 | 0.222 | 42 |
+| fs_hot | 16 | 13.57 | -0.711 | 32.9 | 0.224 | 10 |
+| sf_cold | 16 | 13.56 | +0.646 | 31.6 | 0.224 | 12 |
+
+The figures at the five corners come from the sign-off run of `.ci/run` on a clean clone of commit 918cfab.
 
 Over the 40 mismatch samples at tt the mid-scale reading has a mean of 1.21786 V and a sigma of 8.00 mV (hand analysis 7.74 mV), so three sigma is 24.0 mV, against a target that lies 32.3 mV inside the lower end of the 27 C range and 34.2 mV inside the upper end. The samples pick codes 6 to 23, read tc_ppm of 13.84 to 21.13 (sample 16) and margin_mv of 12.01 to 32.59 (sample 31), and land within -1.26 to +1.07 mV of the target. These figures depend on resistors with no temperature coefficient, which is how ngspice treats res_xhigh_po with the combined library. The bow of the nominal part, 0.223% at tt, misses the stretch row curvature_bow (0.18%), because a first-order Brokaw cell keeps the curvature of VBE.
 
 ### Figures
 
-Figures on the schematic, from the sign-off run (`signoff run signoff/brokaw.toml` on commit 8e5c793, SIGNOFF OPEN):
+Figures on the schematic, from the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN):
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
-| vref_untrimmed_low | at least 1.17 V | 1.2186 V | ff_hot, 3.6 V | 1.2186 to 1.2203 V |
-| vref_untrimmed_high | at most 1.27 V | 1.2250 V | ss_cold, 2.7 V | 1.2229 to 1.2250 V |
-| trim_step | at most 4 mV | 3.311 mV | ff_hot, 125 C, 3.6 V | 1.930 to 3.311 mV |
+| vref_untrimmed_low | at least 1.17 V | 1.2144 V | ff_hot, 3.6 V | 1.2144 to 1.2162 V |
+| vref_untrimmed_high | at most 1.27 V | 1.2191 V | ss_cold, 2.7 V | 1.2171 to 1.2191 V |
+| tc_trimmed | at most 50 ppm/C | 15.35 ppm/C | ss_cold | 13.45 to 15.35 ppm/C |
+| tc_trimmed_mc | at most 50 ppm/C | 21.13 ppm/C | tt sample 16 | 13.84 to 21.13 ppm/C, 40 samples |
+| trim_step | at most 4 mV | 2.841 mV | ff_hot, 125 C, 3.6 V | 1.659 to 2.841 mV |
+| trim_step_mc | at most 4 mV | 3.668 mV | tt sample 30, 125 C, 3.6 V | 2.760 to 3.668 mV, 40 samples |
+| trim_range | at least 0 mV | 31.06 mV | ss_cold | 31.06 to 33.19 mV |
+| trim_range_mc | at least 0 mV | 12.01 mV | tt sample 31 | 12.01 to 32.59 mV, 40 samples |
 | supply_current | at most 60 uA | 32.4 uA | fs_hot | 24.1 to 32.4 uA |
-| psrr_1k | at least 45 dB | 47.5 dB | ss_cold, -40 C, 3.6 V | 47.5 to 52.3 dB |
-| startup | at most 100 us | 13.80 us | ss_cold, 1 us ramp | 0 to 13.80 us |
-| line_regulation (stretch) | at most 1 mV/V | 0.276 mV/V | sf_cold | 0.139 to 0.276 mV/V |
-| trim_monotonic (stretch) | at least 0.5 mV | 1.926 mV | ss_cold | 1.926 to 3.300 mV |
-| loop_phase_margin (stretch) | at least 45 deg | 50.4 deg | fs_hot, 10 pF | 50.4 to 89.9 deg |
-| output_impedance (stretch) | at most 10 ohm | 423 ohm, missed | sf_cold | 390 to 423 ohm |
+| psrr_1k | at least 45 dB | 47.6 dB | ss_cold, -40 C, 3.6 V | 47.6 to 52.3 dB |
+| startup | at most 100 us | 13.84 us | ss_cold, 1 us ramp | 0 to 13.84 us |
+| line_regulation (stretch) | at most 1 mV/V | 0.276 mV/V | sf_cold | 0.140 to 0.276 mV/V |
+| trim_monotonic (stretch) | at least 0.5 mV | 1.656 mV | ss_cold | 1.656 to 2.832 mV |
+| loop_phase_margin (stretch) | at least 45 deg | 50.6 deg | fs_hot, 10 pF | 50.6 to 89.8 deg |
+| curvature_bow (stretch) | at most 0.18% | 0.223%, missed | tt | tt only |
+| output_impedance (stretch) | at most 10 ohm | 421 ohm, missed | sf_cold | 384 to 421 ohm |
 | bias_load_step (stretch) | at most 1% | 7.51%, missed | ss_cold | 3.80 to 7.51% |
-| vref_untrimmed_low_mc, _high_mc (stretch) | 1.17 to 1.27 V | 1.1954 and 1.2410 V | tt samples 31 and 10 | 40 samples |
+| vref_untrimmed_low_mc, _high_mc (stretch) | 1.17 to 1.27 V | 1.1886 and 1.2341 V | tt samples 31 and 10 | 40 samples |
 
-The rows stay on `signoff/pending` until the layout is built and they are met on the extracted netlist. The output impedance and the bias load step are stretch rows and listed misses.
+The rows stay on `signoff/pending` until the layout is built and they are met on the extracted netlist. The curvature bow, the output impedance and the bias load step are stretch rows and listed misses.
 
-pytest checks each figure that the sign-off takes from these benches against a second reading: tc_ppm recomputed from one run's swept values by the box method (within 0.5 ppm/C), psrr_1k_db against 20 log of vdd's over vref's AC magnitude in the same run, with a case of worse rejection reading lower, the loop bench's Tian reading against two-pole cases whose margins of 60.25 and 30.13 degrees are known by hand (within 2 degrees), and the compensation study's capacitance against Cox W L from the model file's oxide (within 10%). The start-up post script reads four synthetic waveforms in `tests/cases/` with hand values (a rise with no overshoot, 16.62 us; an overshoot that re-enters late, 54.38 us; a vref that enters, leaves and never returns, 249.18 us; one that settles before the crossing, 0), and the deck at tt is read a second time from its own waveform to the nearest time step. The line-step and load-step plateaus at tt agree with operating points of the block within 10 uV and 0.1%, and the trim sweep at tt agrees with plain operating points at codes 0, 1, 15, 16 and 31 within 0.05 mV.
+pytest checks each figure that the sign-off takes from these benches against a second reading: the temperature sweep's six figures recomputed from its own table (tc_ppm within 1e-5 ppm/C) and three of its points against plain operating points within 0.05 mV, psrr_1k_db against 20 log of vdd's over vref's AC magnitude in the same run, with a case of worse rejection reading lower, the loop bench's Tian reading against two-pole cases whose margins of 60.25 and 30.13 degrees are known by hand (within 2 degrees), and the compensation study's capacitance against Cox W L from the model file's oxide (within 10%). The start-up post script reads four synthetic waveforms in `tests/cases/` with hand values (a rise with no overshoot, 16.62 us; an overshoot that re-enters late, 54.38 us; a vref that enters, leaves and never returns, 249.18 us; one that settles before the crossing, 0), and the deck at tt is read a second time from its own waveform to the nearest time step. The line-step and load-step plateaus at tt agree with operating points of the block within 10 uV and 0.1%, and the trim sweep at tt agrees with plain operating points at codes 0, 1, 15, 16 and 31 within 0.05 mV. For the trim bench (`tests/test_trim_bench.py`), the routine, tc_ppm, bow_pct, error_mv and margin_mv are recomputed by hand from the bench's own table at tt, ss_cold and ff_hot; the picked code at tt equals the code whose vref lies nearest the target in a trim sweep at 27 C, and the two runs' 27 C values agree within 0.05 mV; the mid-scale curve equals tempsweep's at -40, 27 and 125 C within 0.05 mV at ss_cold and ff_hot; the design table's constants agree with a fresh run within 0.05 mV (each code) and 0.1 mV (the target); and the 4:1 copy at ff_hot exits cleanly with tc_ppm over 50. `tests/test_trim_routine.py` holds the routine to hand-made readings in an exact binary table (codes 0, 11, 16, 19 and 31, one step past each end, a reading half a step between two codes, which goes to the lower code, and readings that are missing, garbled, not finite or outside 0 V to the supply, which stop), and the post script to written tables with hand figures and planted false points. `tests/test_mc.py` holds the Monte Carlo table to hand cases, with the worst sample placed first and last.
+
+## Monte Carlo
+
+The 40-sample rows run in every sign-off with the seeds 1 to 40 at tt, each sample one ngspice run that keeps its mismatch draw through every reset of the deck. `make mc SAMPLES=300` runs the trim, trimsweep and tempsweep benches with more samples through `signoff sim` and writes the least, median and worst of each Monte Carlo row, with the seed of the worst, to `build/mc/table.md` (`refcells/mc.py`). It is not a sign-off, and a miss in it gates nothing. The run below is `make mc SAMPLES=300 JOBS=6` on commit 117b923, which took 65 minutes on six threads; commit 918cfab, which the sign-off figures come from, changes only how the trim deck finds the next point to solve again (the same point, found with fewer checks) and counts kept points among those solved again; the 261 row values that both runs hold (the corners and the 40 samples of the sign-off on 918cfab) are equal.
+
+| row | where | samples | least | median | worst | seed of the worst | limit |
+|---|---|---|---|---|---|---|---|
+| tc_trimmed_mc | tt | 300 | 12.88 ppm/C | 16.66 ppm/C | 29.35 ppm/C | 192 | at most 50 ppm/C |
+| trim_range_mc | tt | 300 | 10.49 mV | 28.29 mV | 10.49 mV | 262 | at least 0 mV |
+| trim_step_mc | tt, 125 C, 3.6 V | 300 | 2.742 mV | 3.004 mV | 3.694 mV | 242 | at most 4 mV |
+| vref_untrimmed_low_mc (stretch) | tt | 300 | 1.1876 V | 1.2130 V | 1.1876 V | 170 | at least 1.17 V |
+| vref_untrimmed_high_mc (stretch) | tt | 300 | 1.1965 V | 1.2165 V | 1.2445 V | 262 | at most 1.27 V |
+
+No sample missed a limit, and no point of the 300 trim, trimsweep and tempsweep runs stayed false. In the 40 samples of the sign-off the worst are tc_trimmed_mc 21.13 ppm/C (sample 16), trim_range_mc 12.01 mV (sample 31) and trim_step_mc 3.668 mV (sample 30) (see Figures). The mid-scale reading at 27 C has a sigma of 7.89 mV over the 300 samples and 8.00 mV over the 40, beside the hand analysis's 7.74 mV, so three sigma is 24 mV against a target that lies 32.3 mV inside the lower end of the trim range at 27 C and 34.2 mV inside the upper end.
 
 ## Listed misses
 
@@ -257,20 +294,21 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | miss | where | state |
 |---|---|---|
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
-| output impedance 390 to 423 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
+| output impedance 384 to 421 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
 | the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the schematic; the mirror's outputs have no cascode |
 | three sigma of ladder mismatch takes the major carry at tt and 125 C to 3.85 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md`, Trim | hand analysis; one sigma reaches 3.16 mV. The 40 samples of trim_step_mc read up to 3.67 mV (see Figures) |
 | the loop bench finds the core's bases by the schematic's instance name xarray | `refcells/brokaw/loop_bench.py` | the extracted netlist will need them found another way |
 | the structure check does not look at the rings of res_bias, npn_startup, comp_cap and res_null | `refcells/checks/structure.py` | not extended to the block's four later cells |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
-| the trim-code sweep and the temperature sweep keep no point on the agreement of two methods, as the trim bench does | `xschem/tb_trimsweep.sch`, `xschem/tb_tempsweep.sch` | a true point beside a run of false neighbours can use up its three methods and be marked false, which fails the row rather than passing it; it was not seen in the runs of this issue |
 | the nominal part's bow is 0.223% at tt against 0.18% | stretch row curvature_bow | missed on the schematic; the cell has no curvature correction |
+| a trim-bench run takes 43 s at tt on one thread, and up to a few minutes for a fault copy with many points to solve again | `xschem/tb_trim.sch` | CI took 42 min 13 s on 2 cores beside `make mc`; the layout step adds extracted runs, so the deck must become faster first |
+| a point on which the power-up from zero and one other method land alike is kept even off its neighbours' line | the three benches' operating-point ladder | a false solution that a power-up from zero also reaches would stand; none was seen in the 300-sample runs, and `tests/test_benches.py` and `tests/test_trimsweep.py` plant such a point to show the rule |
 | the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
-| one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V, inside 1.17 to 1.27 V. The trim absorbs it: the trim bench on the patched netlist at tt reads 1.1861 V at mid-scale, picks code 1 and gives 17.6 ppm/C, an error of -1.64 mV and a range margin of 0.37 mV, all inside their rows (a run of this issue's test helper, not a sign-off). The routine expected +0.44 mV, because the fault's code table differs from the nominal one |
+| one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V, inside 1.17 to 1.27 V. The trim absorbs it: one run of the trim deck on the block's netlists with that unit made a dummy, at tt (`tests/test_trim_bench.py`'s helper, not a sign-off), reads 1.1861 V at mid-scale, picks code 1 and gives 17.6 ppm/C, an error of -1.64 mV and a range margin of 0.37 mV, all inside their rows. The routine expected +0.44 mV, because the fault's code table differs from the nominal one |
 | one of the twelve compensation-capacitor fingers removed, from the same draw | stretch row loop_phase_margin only | the worst phase margin falls from 50.4 to 46.4 degrees and PSRR and start-up do not change, so no binding row catches it |
 | one trim switch finger at L = 0.25 um, from the same draw | the simulator only | ngspice refuses it because the model has no bin for that length; no check of the project sees it, and DRC will once the block has a layout |
 | one ladder switch's body opened, from the same draw | none | no figure changes; the fault is benign |
-| a 0.9 V supply step in 1 us moves vref by 0.40 to 0.62 V, and a 1 us supply ramp takes vref to 2.1 to 2.7 V | line-step and start-up benches | no row bounds either; a block fed from vref must tolerate them |
+| a 0.9 V supply step in 1 us moves vref by 0.39 to 0.61 V, and a 1 us supply ramp takes vref to 2.1 to 2.7 V | line-step and start-up benches | no row bounds either; a block fed from vref must tolerate them |
 
 ## Structure check
 
@@ -295,11 +333,13 @@ The check does not look at the ring's contacts or its net, at inner units of the
 | fault | patch | caught by |
 |---|---|---|
 | guard_ring_deleted | the guard ring around the NPN array is not drawn | `make check-structure`, which prints "no closed guard ring around the NPN array" |
-| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 | spec:vref_untrimmed_low: in the patched copy the untrimmed Vref reads 0.606 to 1.001 V at the ten corner and supply points, the least at sf_cold and 2.7 V |
+| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 | spec:vref_untrimmed_low: in the patched copy the untrimmed Vref reads 0.993 to 0.996 V at the ten corner and supply points, the least at ff_hot and 3.6 V |
+| npn_ratio_4to1_tc | the same patch as npn_ratio_4to1_vref | spec:tc_trimmed: the mid-scale reading is about 170 mV low, the routine clamps the code at 0, and tc_ppm reads 449.7 to 453.4 ppm/C at the five corners |
+| r2_unit_removed | one of R2's three series units is taken out of the string in the design table (`r2_series_units` 2, order SBABRASB), so the schematic and any layout built from it follow | spec:tc_trimmed: vref falls by about 112 mV at mid-scale, the code clamps at 0, and tc_ppm reads 232.0 to 234.9 ppm/C at the five corners |
 | startup_disconnected | the start-up transistor's emitter is moved from vref to a net of its own in `xschem/brokaw.sch` | spec:startup: settle_us reads the remaining run time, 200.0 to 200.25 us, with the 1 us ramp at tt, ss_cold and sf_cold |
-| trim_switch_shorted | the bit-2 switch of the trim ladder leaves the schematic netlist and its segment's two nodes are joined | spec:trim_step: the largest step is 9.64 to 16.52 mV at all 20 points, because bit 2 changes nothing and the sweep steps back by three LSBs and falls by five at the carries into bits 3 and 4 |
+| trim_switch_shorted | the bit-2 switch of the trim ladder leaves the schematic netlist and its segment's two nodes are joined | spec:trim_step: the largest step is 8.28 to 14.17 mV at all 20 points, because bit 2 changes nothing and the sweep steps back by three LSBs and falls by five at the carries into bits 3 and 4 |
 
-The faults' figures are from the sign-off run on commit 8e5c793, which caught all four. The TC entry of npn_ratio_4to1 follows with the trim bench (`signoff/pending`).
+The faults' figures are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab, which caught all six. The [trim] table of the design table stays the nominal part's under every fault, as a tester's would.
 
 Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signoff/brokaw.toml` with `make views` as its build line, so the patched copy is rebuilt without a sign-off inside the sign-off.
 
@@ -340,49 +380,22 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit 1d93cf8 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, so that `python3.11` was Debian's 3.11.2, and PDK_ROOT set to `/opt/pdk`. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The same commit, run at the same time on two other cores (`taskset -c 2,3`) with PDK_ROOT unset, took 4 min 15 s in all, with the same results. Neither clone had the shared lock folder beside it, so the sign-off's lock check printed N/A in both.
+The times below come from `.ci/run` on a clean clone of commit 918cfab with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, and PDK_ROOT set to `/opt/pdk`. `make mc SAMPLES=300 JOBS=6` ran on the machine at the same time, so the other six cores were busy and the times are longer than on an idle machine. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed.
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 14 s |
-| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and six benches) | 6 s |
-| pytest (620 tests and one listed miss; the ngspice probe of the core and the block at five corners, the ladder at 64 codes, every bench's deck at tt and the structure check's planted layouts take most) | 44 s |
-| sign-off drc, pex and lvs, nine cells | 9, 12 and 12 s |
-| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep and 65 trimsweep runs (40 of them the mismatch samples of trim_step_mc) | 126 s |
-| sign-off faults guard_ring_deleted, npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted (copy, build, then the structure check or 10 tempsweep, 15 startup and 20 trimsweep runs) | 70 s |
+| installs (venv and the pinned packages) | 20 s |
+| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and seven benches) | 9 s |
+| pytest (758 tests and one listed miss; the trim bench's decks at three corners with a trim sweep, two temperature sweeps and the 4:1 copy take about three minutes of it) | 284 s |
+| sign-off drc, lvs and pex, nine cells | 20, 16 and 16 s |
+| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples) | 1396 s |
+| sign-off faults: the six entries (copy, build, then the structure check or 10 tempsweep, 15 startup, 20 trimsweep and twice 5 trim runs) | 822 s |
 | sign-off lock and rebuilt | under 1 s |
-| whole `.ci/run` | 4 min 21 s |
+| whole `.ci/run` | 42 min 13 s |
 
-One run of each bench at tt, from the decks that this sign-off wrote, took on one otherwise idle thread of this machine (`taskset -c 5`), with the library load included:
+The trim runs dominate: on one idle thread (`taskset -c 7`, after `make mc` had ended) the tt deck of this sign-off took 42.7 s for the trim bench, 6.7 s for the trim-code sweep and 2.2 s for the temperature sweep, and a mismatch sample or a fault copy with many points to solve again takes longer (sample 40, 61 points solved again, 51 s). The 60-minute limit of CI holds with this margin on the schematic; the block's layout will add its extracted netlist to every row, so the trim bench's time must come down before that step (a 10 C grid in place of 5 C would roughly halve its sweeps).
 
-| bench | one run at tt | runs in the sign-off |
-|---|---|---|
-| tempsweep (3.3 V) | 1.1 s | 55 |
-| psrr | 1.0 s | 35 |
-| loop (no load) | 1.2 s | 10 |
-| startup (1 ms ramp) | 3.3 s | 15 |
-| linestep | 6.0 s | 5 |
-| loadstep | 6.4 s | 5 |
-| trimsweep (27 C, 3.3 V) | 1.4 s | 65 |
-
-Multiplied by the run counts, these single runs give about 310 s, more than the 252 core-seconds that the spec check had in its 126 s on two cores. The runs at the other corners, temperatures, supplies and samples were not timed one by one, so that sum is an estimate, not a measurement of the sign-off's ngspice time.
-
-### Projection with the layout and 40 samples
-
-The extracted netlist is not built, so its run times are not measured, and the figures below are an estimate. It assumes that a run on the extracted netlist takes 1.5 times as long as on the schematic (the extractions of the eight cells that the block places hold 224 parasitic capacitors and no wire resistance beside the same devices), that the schematic items still run beside the extracted ones, and that one run of the trim bench, a temperature sweep with a code search, takes 4 s on the schematic.
-
-| step | now | projected |
-|---|---|---|
-| installs and build, with the block's layout | 20 s | 40 s |
-| pytest, with the trim bench's and the layout's tests | 44 s | 90 s |
-| drc, lvs and pex, with the block | 12 s | 60 s |
-| spec on the schematic, with trim_step_mc's 40 samples | 126 s | 126 s |
-| spec on the extracted netlist (1.5 times the schematic's) | none | 190 s |
-| trim bench: 5 corners and 40 mismatch samples, on both netlists | none | 250 s |
-| faults, with the two TC entries, on the extracted netlist | 70 s | 150 s |
-| whole `.ci/run` on 2 cores | 4 min 21 s | about 15 min |
-
-This leaves the 60-minute limit of CI more than three times the projected time. The compensation study (`doc/compensation.md`) is not part of CI: it takes about 3 minutes on 4 threads for 90 runs, and its document is committed with its generator.
+A run of commit 89f0796, before the trim deck checked only the neighbours of each point solved again, took 54 min 30 s under the same conditions, with the spec check at 1634 s and the faults at 1266 s.
 
 ## Documents
 
