@@ -188,7 +188,7 @@ def test_loop_net_already_taken():
 
 # the loop bench's copy of the block
 
-from refcells.brokaw import compensation, loop_bench  # noqa: E402
+from refcells.brokaw import compensation, design, loop_bench  # noqa: E402
 
 
 def block_text():
@@ -213,14 +213,123 @@ def test_bench_copy_differs_only_at_the_bases():
     assert all(b == "vref_loop" for a, b in zip(words, edited) if a != b)
 
 
+def test_bench_copy_of_the_schematic_is_as_at_xarray():
+    original = block_text()
+    broken, probe = loop_bench.broken_copy(original)
+    assert (broken, [probe]) == loop.break_net(original, "vref", ["xarray"])
+
+
+NPN = "sky130_fd_pr__npn_05v5_W1p00L1p00"
+
+
+def flat_text():
+    return (CASES / "loop_block_flat.spice").read_text()
+
+
+def test_bench_copy_differs_only_at_the_bases_in_the_flat_form():
+    original = flat_text()
+    broken, probe = loop_bench.broken_copy(original)
+    assert probe == loop.Probe("brokaw", "vref", "vref_loop")
+    before, after = original.split("\n"), without_probes(broken, [probe])
+    assert len(after) == len(before)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert len(changed) == 9
+    collectors = []
+    for old, new in changed:
+        words, edited = old.split(), new.split()
+        assert words[2] == "vref" and words[-1] == NPN
+        assert edited == words[:2] + ["vref_loop"] + words[3:]
+        collectors.append(words[1])
+    assert sorted(collectors) == ["c1"] + ["c2"] * 8
+
+    # the start-up transistors' emitters, the output stage and the capacitor stay on vref
+    untouched = [line for line in before if " vref" in line and line not in dict(changed)]
+    assert all(line in after for line in untouched)
+    assert any(line.startswith("X9 vdd sb vref vss") for line in untouched)
+
+    lines = broken.split("\n")
+    probe_at = lines.index(probe.lines()[0])
+    assert lines.index(".subckt brokaw vdd vss vref trim[4] trim[3] trim[2] trim[1] trim[0] ibias_a ibias_b") \
+        < probe_at < lines.index(".ends brokaw")
+
+
+def test_bench_reads_past_dot_lines_in_the_block():
+    text = flat_text().replace("X0 vref", ".param spare=1\nX0 vref", 1)
+    broken, probe = loop_bench.broken_copy(text)
+    assert sum(" vref_loop " in line for line in without_probes(broken, [probe])) == 9
+
+
+def one_unit_removed(text):
+    return re.sub(r"^X20 c2 vref e2 .*\n", "", text, flags=re.M)
+
+
+def one_unit_added(text):
+    return text.replace(".ends brokaw", f"X99 c2 vref e2 vss {NPN}\n.ends brokaw")
+
+
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: re.sub(r"^xarray .*$", "", text, flags=re.M), "no instance of \\['xarray'\\] connects to vref"),
+    (lambda text: re.sub(r"\bvref\b", "vrefx", text), "brokaw has no net vref$"),
+    (lambda text: re.sub(r"\bc1\b", "cx1", text), "brokaw has no net c1$"),
+    (lambda text: re.sub(r"\be2\b", "ex2", text), "brokaw has no net e2$"),
+    (one_unit_removed, "1 on c1 and 7 on c2, expected 1 and 8"),
+    (one_unit_added, "1 on c1 and 9 on c2, expected 1 and 8"),
+    (lambda text: text.replace("X6 c1 vref e1", "X6 c1 vss e1"), "0 on c1 and 8 on c2, expected 1 and 8"),
+    (lambda text: text.replace("X9 vdd sb vref", "X9 c1 vref e1"), "2 on c1 and 8 on c2, expected 1 and 8"),
+    (lambda text: text.replace("X6 c1 vref e1", "X6 c1 vref e2"), "X6 has collector c1 and emitter e2"),
+    (lambda text: text.replace(f"X6 c1 vref e1 vss {NPN}", f"X6 c1 vref {NPN}"), f"X6 has 2 nets, {NPN} has 4"),
+    (lambda text: text.replace(f"X6 c1 vref e1 vss {NPN}", "X6"), "X6 has too few words"),
+    (lambda text: text.replace(".ends brokaw", ""), "subcircuit brokaw has no .ends"),
+    (lambda text: text.replace(".subckt brokaw", ".subckt block"), "no subcircuit brokaw"),
+])
+def test_bench_refuses_a_flat_netlist_without_the_core(edit, message):
+    text = edit(flat_text())
+    assert text != flat_text()
+    with pytest.raises(loop.LoopError, match=message):
+        loop_bench.broken_copy(text)
+
+
+def test_bench_counts_units_of_a_merged_device():
+    merged = re.sub(r"^X(2|5|8|10|12|14|17) c2 vref e2 .*\n", "", flat_text(), flags=re.M)
+    merged = merged.replace(f"X20 c2 vref e2 vss {NPN}", f"X20 c2 vref e2 vss {NPN} m=8")
+    broken, probe = loop_bench.broken_copy(merged)
+    assert sum(" vref_loop " in line for line in without_probes(broken, [probe])) == 2
+    with pytest.raises(loop.LoopError, match="1 on c1 and 7 on c2"):
+        loop_bench.broken_copy(merged.replace("m=8", "m=7"))
+    with pytest.raises(loop.LoopError, match="X20 has m=x"):
+        loop_bench.broken_copy(merged.replace("m=8", "m=x"))
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"^xarray .*$", "", text, flags=re.M), "0 on c1 and 0 on c2, expected 1 and 8"),
     (lambda text: re.sub(r"^(xarray .*?) vref ", r"\1 vrefx ", text, count=0, flags=re.M).replace(
-        "vref e2", "vrefx e2"), "no instance of \\['xarray'\\] connects to vref"),
+        "vref e2", "vrefx e2"), "0 on c1 and 0 on c2, expected 1 and 8"),
+    (lambda text: text.replace("XQ1 C1 B1 E1 SUB", "XQ1 C1 B1 E1 SUB sky130_fd_pr__npn_05v5_W1p00L1p00\n"
+                               "Rleak B1 SUB 1meg", 1), "xarray.Xcore.Rleak hangs on the pin split"),
 ])
 def test_bench_without_the_net_fails(edit, message):
+    text = edit(block_text())
+    assert text != block_text()
     with pytest.raises(loop.LoopError, match=message):
-        loop_bench.broken_copy(edit(block_text()))
+        loop_bench.broken_copy(text)
+
+
+def test_bench_refuses_a_garbled_design_table(monkeypatch):
+    load = design.load
+    monkeypatch.setattr(loop_bench.design, "load", lambda: load(CASES / "design_garbled.toml"))
+    with pytest.raises(loop.LoopError, match="design table .* is garbled"):
+        loop_bench.broken_copy(flat_text())
+
+
+def test_bench_exits_with_the_error(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "brokaw.spice"
+    netlist.write_text(one_unit_removed(flat_text()))
+    for key, value in {"SIGNOFF_NETLIST": netlist, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                       "SIGNOFF_DIR": tmp_path, "SIGNOFF_VDD": "3.3"}.items():
+        monkeypatch.setenv(key, str(value))
+    assert loop_bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "1 on c1 and 7 on c2, expected 1 and 8" in captured.err
 
 
 @pytest.mark.parametrize("text", ["", "ten", "10q"])

@@ -1,7 +1,9 @@
 """Loop gain of the block by Tian's double injection, and its stability margins.
 
 The loop is broken at one net: break_loop splits the output stage's gate,
-break_net the pins of named instances on a net. A 0 V source in series
+break_net the pins of named instances on a net, and break_terminals chosen
+terminals of the devices that devices() finds below a subcircuit, on a
+hierarchical or a flat netlist alike. A 0 V source in series
 (voltage injection) and a current source into the split-off side (current
 injection) are driven in two AC runs, and Middlebrook's combination
 
@@ -202,6 +204,151 @@ def break_net(text, net, instances):
     if not picks:
         raise LoopError(f"no instance of {sorted(instances)} connects to {net}")
     return split(lines, picks)
+
+
+# devices by connectivity
+
+# nets of the primitives that may sit below a pin
+# A q element is read with three nets, so its substrate node, when given, is not followed.
+PRIMITIVE_NETS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2, "b": 2, "f": 2, "h": 2,
+                  "j": 3, "z": 3, "q": 3, "e": 4, "g": 4, "s": 4, "t": 4, "k": 0}
+
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    model: str
+    nets: tuple
+    origins: tuple
+    units: int
+    line: int
+
+
+def subcircuit_ports(lines):
+    """Port names of every subcircuit, continuation lines included."""
+    ports, reading = {}, None
+    for index, line in enumerate(lines):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and reading is not None:
+            words = stripped[1:].split()
+        else:
+            reading = None
+            words = stripped.split()
+            if words[0].lower() != ".subckt":
+                continue
+            if len(words) < 2:
+                raise LoopError(f"line {index + 1}: .subckt without a name")
+            reading = words[1].lower()
+            if reading in ports:
+                raise LoopError(f"line {index + 1}: subcircuit {words[1]} is defined twice")
+            ports[reading] = []
+            words = words[2:]
+        for word in words:
+            if "=" in word or word.lower() == "params:":
+                reading = None
+                break
+            ports[reading].append(word.lower())
+    return ports
+
+
+def element_nets(words, line):
+    """Nets and model of one element, which must have as many words as its kind needs."""
+    letter = words[0][0].lower()
+    if letter in "xm":
+        nets, model = nets_and_model(words)
+        if nets is None:
+            raise LoopError(f"line {line}: {words[0]} has too few words for its nets and model")
+        return nets, model
+    if letter not in PRIMITIVE_NETS:
+        raise LoopError(f"line {line}: cannot read the nets of {words[0]}")
+    count = PRIMITIVE_NETS[letter]
+    if len(words) < count + 1:
+        raise LoopError(f"line {line}: {words[0]} has {len(words) - 1} nets, expected {count}")
+    model = words[count + 1] if len(words) > count + 1 else ""
+    return words[1:count + 1], model
+
+
+def multiplicity(words, line):
+    found = re.search(r"(?:^|\s)m\s*=\s*(\S+)", " ".join(words[1:]), re.I)
+    if not found:
+        return 1
+    if not re.fullmatch(r"[1-9][0-9]*", found[1]):
+        raise LoopError(f"line {line}: {words[0]} has m={found[1]}, expected a whole number")
+    return int(found[1])
+
+
+def devices(text, top):
+    """Every device below a subcircuit, with its nets seen from that subcircuit.
+
+    origins holds, for each terminal, the word of the top subcircuit's statement that
+    the terminal hangs on, as (scope, line indices, position), or None for an inner net.
+    """
+    lines = text.split("\n")
+    ports = subcircuit_ports(lines)
+    bodies, names = {}, {}
+    for scope, indices in statements(lines):
+        key = scope.lower() if scope else None
+        bodies.setdefault(key, []).append(tuple(indices))
+        names[key] = scope
+    if top.lower() not in ports:
+        raise LoopError(f"the netlist has no subcircuit {top}")
+
+    found = []
+
+    def walk(scope, nets_of, origins_of, prefix, units, stack):
+        for indices in bodies.get(scope, []):
+            words = [word for word, *_ in words_of(lines, indices)]
+            if words[0].startswith("."):
+                continue
+            nets, model = element_nets(words, indices[0] + 1)
+            name = f"{prefix}.{words[0]}" if prefix else words[0]
+            count = units * (multiplicity(words, indices[0] + 1) if words[0][0].lower() in "xm" else 1)
+            if prefix:
+                outer = [nets_of.get(net.lower(), net.lower() if net == "0" else f"{prefix}.{net.lower()}")
+                         for net in nets]
+                origins = [origins_of.get(net.lower()) for net in nets]
+            else:
+                outer = [net.lower() for net in nets]
+                origins = [(names[scope], indices, position + 1) for position in range(len(nets))]
+            child = model.lower() if words[0][0].lower() == "x" else None
+            if child in ports:
+                if child in stack:
+                    raise LoopError(f"subcircuit {model} places itself")
+                if len(ports[child]) != len(nets):
+                    raise LoopError(f"line {indices[0] + 1}: {words[0]} has {len(nets)} nets, "
+                                    f"{model} has {len(ports[child])} ports")
+                walk(child, dict(zip(ports[child], outer)), dict(zip(ports[child], origins)),
+                     name, count, stack | {child})
+            else:
+                found.append(Device(name, model, tuple(outer), tuple(origins), count, indices[0] + 1))
+
+    walk(top.lower(), {}, {}, "", 1, frozenset({top.lower()}))
+    return found
+
+
+def break_terminals(text, found, chosen):
+    """As break_loop, at chosen device terminals, each a (device, terminal index) of devices(text, top).
+
+    A chosen terminal below a subcircuit is split at the instance's pin, which moves
+    everything below that pin, so the pin must carry only chosen terminals.
+    """
+    if not chosen:
+        raise LoopError("no device terminal was chosen for the break")
+    picks = {}
+    for device, terminal in chosen:
+        origin = device.origins[terminal]
+        if origin is None:
+            raise LoopError(f"terminal {terminal + 1} of {device.path} is on an inner net {device.nets[terminal]}")
+        picks[origin] = origin
+    wanted = {(device.path, terminal) for device, terminal in chosen}
+    for device in found:
+        for terminal, origin in enumerate(device.origins):
+            if origin in picks and (device.path, terminal) not in wanted:
+                raise LoopError(f"{device.path} hangs on the pin split on line {origin[1][0] + 1}, "
+                                "so the break would move it too")
+    return split(text.split("\n"), list(picks.values()))
 
 
 def instance_path(text, scope):

@@ -10,6 +10,12 @@ at the gate leaves the positive inner loop from c2 through the capacitor to
 vref and back through the core closed, and the phase read there rises instead
 of falling (doc/compensation.md, Loop break). Both the main loop and the path
 through the capacitor pass the bases.
+
+The bases are found by connectivity, so the schematic's netlist and the flat one
+that Magic extracts are broken alike: the kit's NPN units with the base on vref,
+one with collector c1 and emitter e1 (Q1), and the design's emitter ratio with
+collector c2 and emitter e2 (Q2). On the schematic they sit below xarray, whose
+two pins on vref are split; on the extracted netlist each unit's base is split.
 """
 
 import argparse
@@ -17,12 +23,14 @@ import os
 import sys
 from pathlib import Path
 
-from refcells.brokaw import loop
+from refcells import tech
+from refcells.brokaw import design, loop
 from refcells.brokaw.probe import BIAS_LOAD_V, MIDSCALE_INSTANCE
 
 TOP = "brokaw"
 BREAK_NET = "vref"
-BREAK_AT = ("xarray",)
+# collector net of each half of the core, and its emitter net
+CORE = {"c1": "e1", "c2": "e2"}
 
 
 def load_value(text):
@@ -37,9 +45,48 @@ def load_value(text):
         raise loop.LoopError(f"cload {text!r} is not a capacitance") from None
 
 
-def broken_copy(netlist):
+def emitter_ratio():
+    try:
+        return design.load().core.emitter_ratio
+    except design.DesignError as error:
+        raise loop.LoopError(str(error)) from None
+
+
+def core_bases(found, ratio):
+    """Base terminals of the core's NPN units, checked against one unit on c1 and ratio on c2."""
+    present = {net for device in found for net in device.nets}
+    missing = [net for net in (BREAK_NET, *CORE, *CORE.values()) if net not in present]
+    if missing:
+        raise loop.LoopError(f"{TOP} has no net {', '.join(missing)}")
+
+    units, chosen = dict.fromkeys(CORE, 0), []
+    for device in found:
+        if device.model.lower() != tech.NPN_DEVICE.lower():
+            continue
+        if len(device.nets) != 4:
+            raise loop.LoopError(f"line {device.line}: {device.path} has {len(device.nets)} nets, "
+                                 f"{tech.NPN_DEVICE} has 4")
+        collector, base, emitter, _ = device.nets
+        if base != BREAK_NET or collector not in CORE:
+            continue
+        if emitter != CORE[collector]:
+            raise loop.LoopError(f"line {device.line}: {device.path} has collector {collector} "
+                                 f"and emitter {emitter}, expected {CORE[collector]}")
+        units[collector] += device.units
+        chosen.append((device, 1))
+
+    expected = {"c1": 1, "c2": ratio}
+    if units != expected:
+        raise loop.LoopError(f"NPN units with the base on {BREAK_NET}: {units['c1']} on c1 and "
+                             f"{units['c2']} on c2, expected {expected['c1']} and {expected['c2']}")
+    return chosen
+
+
+def broken_copy(netlist, ratio=None):
     """The netlist with the core's bases moved off vref onto the probe, and the probe."""
-    broken, probes = loop.break_net(netlist, BREAK_NET, BREAK_AT)
+    found = loop.devices(netlist, TOP)
+    chosen = core_bases(found, emitter_ratio() if ratio is None else ratio)
+    broken, probes = loop.break_terminals(netlist, found, chosen)
     if len(probes) != 1 or (probes[0].scope or "").lower() != TOP:
         raise loop.LoopError(f"the core's bases are split in {len(probes)} places "
                              f"({[probe.scope for probe in probes]}), expected one in {TOP}")
