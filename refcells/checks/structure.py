@@ -1,8 +1,9 @@
-"""Guard rings and dummy units of the NPN array and resistor string, read from GDS."""
+"""Guard rings and dummy units of the block's cells and of the block itself, read from GDS."""
 
 import argparse
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
+from functools import partial
 from pathlib import Path
 
 import klayout.db as db
@@ -23,6 +24,8 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npn": (82, 20),
+    "nwell": (64, 20),
+    "hvi": (75, 20),
 }
 CONTACTS = [
     ("diff", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"),
@@ -33,6 +36,21 @@ GDS_HEADER = b"\x00\x06\x00\x02"
 
 ARRAY_RING_MISS = "no closed guard ring around the NPN array"
 STRING_RING_MISS = "no closed guard ring around the resistor string"
+
+RING_NAMES = {"p": "p-tap guard ring", "n": "n-tap guard ring in n-well", "nhv": "5 V n-tap guard ring in n-well"}
+
+# the block's ring cells, in the order they are reported, and the kind of each ring
+BLOCK_RINGS = {
+    "npn_array_ring": "p",
+    "pfet_mirror_ring": "nhv",
+    "res_string_ring": "p",
+    "trim_ladder_ring": "p",
+    "res_bias_ring": "p",
+    "npn_startup_ring": "p",
+    "comp_cap_ring": "nhv",
+    "res_null_ring": "p",
+}
+SWITCH_RINGS = {"trim_ladder_ring"}
 
 
 class Unusable(Exception):
@@ -72,22 +90,29 @@ def inner_point(polygon):
                     sum(p.y for p in points) // len(points))
 
 
+def drawn(layout, cell, trans=None):
+    """Every layer of LAYERS in `cell` and its subcells, flattened and moved by `trans`."""
+    layers = {}
+    for name, (layer, datatype) in LAYERS.items():
+        index = layout.find_layer(layer, datatype)
+        region = db.Region() if index is None else db.Region(layout.begin_shapes(cell, index))
+        layers[name] = region if trans is None else region.transformed(trans)
+    return layers
+
+
 class Geometry:
     """Every drawn layer of a cell and its subcells, flattened, with the nets it forms."""
 
     def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
         self.dbu = layout.dbu
-        self.layers = {}
-        for name, (layer, datatype) in LAYERS.items():
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                self.layers[name] = db.Region()
-            else:
-                self.layers[name] = db.Region(layout.begin_shapes(cell, index))
+        self.layers = drawn(layout, cell)
 
-        # poly runs on through a resistor body, so only the heads conduct
+        # poly runs on through a resistor body, so only the heads conduct, and a gate splits its diffusion
         conductors = dict(self.layers)
         conductors["poly"] = self.layers["poly"] - self.layers["body"]
+        conductors["diff"] = self.layers["diff"] - self.layers["poly"]
         self.conductors = {name: conductors[name] for pair in CONTACTS for name in pair}
         self.l2n = db.LayoutToNetlist(cell.name, self.dbu)
         for name, region in self.conductors.items():
@@ -167,41 +192,76 @@ def lattice(centres, size):
     return places, strays
 
 
-def check_array(geometry, name):
-    dbu = geometry.dbu
-    findings = []
-    markers = {polygon.bbox() for polygon in geometry["npn"].each()}
-    if not markers:
-        return [(False, f"{name}: no NPN units, the cell has no 82/20 marker")]
-    units = db.Region()
-    for box in markers:
-        units.insert(box)
+def taps(layers, kind):
+    """Tap of one ring kind: p-tap, or n-tap in n-well, inside hvi for the 5 V kind and outside it otherwise."""
+    tap = layers["tap"]
+    if kind == "p":
+        return tap & layers["psdm"]
+    ntap = tap & layers["nsdm"] & layers["nwell"]
+    return ntap & layers["hvi"] if kind == "nhv" else ntap - layers["hvi"]
 
+
+def counted(count, singular, plural=None):
+    return f"{count} {singular if count == 1 else plural or singular + 's'}"
+
+
+class Devices:
+    """NPN units by their marker, resistor bodies by their marker over poly, MOS diffusion by its gates."""
+
+    def __init__(self, layers):
+        self.boxes = sorted({polygon.bbox() for polygon in layers["npn"].each()},
+                            key=lambda box: (box.left, box.bottom))
+        self.units = db.Region()
+        for box in self.boxes:
+            self.units.insert(box)
+        self.bodies = layers["body"].merged().interacting(layers["poly"])
+        self.mos = (layers["diff"] - self.units).merged().interacting(layers["poly"])
+        self.region = self.units + self.bodies + self.mos
+
+    def described(self):
+        parts = []
+        if self.boxes:
+            parts.append(counted(len(self.boxes), "NPN unit"))
+        if not self.bodies.is_empty():
+            parts.append(counted(self.bodies.count(), "resistor body", "resistor bodies"))
+        if not self.mos.is_empty():
+            parts.append(counted(self.mos.count(), "MOS diffusion"))
+        return listed(parts)
+
+
+def enclosure(loops, found, name, kind, others=None):
+    ring = RING_NAMES[kind]
+    if others is None and ring_around(loops, found.region) is None:
+        return (False, f"{name}: no closed {ring} around its {found.described()}")
+    if others is not None and own_ring(loops, found.region, others) is None:
+        return (False, f"{name}: no closed {ring} around its {found.described()} alone")
+    return (True, f"{name}: closed {ring} around its {found.described()}")
+
+
+def unit_nets(geometry, box):
+    area = db.Region(box)
     ptap = geometry["tap"] & geometry["psdm"]
-    findings.append(ring_finding(ptap, units, name, ARRAY_RING_MISS, f"{len(markers)} NPN units"))
-
-    # terminals off the substrate net
     ntap = geometry["tap"] & geometry["nsdm"]
-    substrate = geometry.nets("tap", ptap - units)
-    loose = {}
-    for box in markers:
-        area = db.Region(box)
-        terminals = {
-            "emitter": geometry.nets("diff", geometry["diff"] & area),
-            "base": geometry.nets("tap", ptap & area),
-            "collector": geometry.nets("tap", ntap & area),
-        }
-        centre = (box.center().x, box.center().y)
-        loose[centre] = [terminal for terminal, nets in terminals.items() if not nets or nets - substrate]
+    return {
+        "emitter": geometry.nets("diff", geometry["diff"] & area),
+        "base": geometry.nets("tap", ptap & area),
+        "collector": geometry.nets("tap", ntap & area),
+    }
 
-    # dummy ring
-    size = (min(box.width() for box in markers), min(box.height() for box in markers))
+
+def off_net(terminals, substrate):
+    return [terminal for terminal, nets in terminals.items() if not nets or nets - substrate]
+
+
+def dummy_ring(name, loose, size, dbu):
+    """Findings on the units at the edge of the lattice, from the terminals of each unit off the substrate."""
+    findings = []
     places, strays = lattice(list(loose), size)
     if strays:
         for x, y in sorted(strays):
             findings.append((False, f"{name}: unit at {um(x, dbu)}, {um(y, dbu)} um is off the "
                                     f"lattice of the other units"))
-        return findings
+        return findings, places
     columns = max(col for col, _ in places.values()) + 1
     rows = max(row for _, row in places.values()) + 1
     at = {place: centre for centre, place in places.items()}
@@ -225,6 +285,199 @@ def check_array(geometry, name):
     if not misses:
         findings.append((True, f"{name}: {len(edge)} tied dummy units ring the {len(active)} active units "
                                f"on a {columns} x {rows} lattice"))
+    return findings, places
+
+
+def centre_of(box):
+    return (box.center().x, box.center().y)
+
+
+def unit_size(boxes):
+    return (min(box.width() for box in boxes), min(box.height() for box in boxes))
+
+
+def check_array(geometry, name):
+    markers = {polygon.bbox() for polygon in geometry["npn"].each()}
+    if not markers:
+        return [(False, f"{name}: no NPN units, the cell has no 82/20 marker")]
+    units = db.Region()
+    for box in markers:
+        units.insert(box)
+
+    ptap = geometry["tap"] & geometry["psdm"]
+    findings = [ring_finding(ptap, units, name, ARRAY_RING_MISS, f"{len(markers)} NPN units")]
+
+    # terminals off the substrate net
+    substrate = geometry.nets("tap", ptap - units)
+    loose = {centre_of(box): off_net(unit_nets(geometry, box), substrate) for box in markers}
+    findings.extend(dummy_ring(name, loose, unit_size(markers), geometry.dbu)[0])
+    return findings
+
+
+def tied_bodies(geometry, bodies, substrate):
+    heads = (geometry["poly"] - geometry["body"]).merged()
+    count = 0
+    for body in bodies.each():
+        body_heads = heads.interacting(db.Region(body))
+        nets = geometry.nets("poly", body_heads)
+        if body_heads.count() == 2 and len(nets) == 1 and not nets - substrate:
+            count += 1
+    return count
+
+
+def dummy_note(count, total, singular, plural):
+    if count == 0:
+        return f"no {singular} is a tied dummy"
+    if count == total:
+        return f"every {singular} is a tied dummy"
+    return f"{counted(count, singular, plural)} {'is a tied dummy' if count == 1 else 'are tied dummies'}"
+
+
+def check_ring(geometry, name, kind="p"):
+    found = Devices(geometry.layers)
+    if found.region.is_empty():
+        return [(False, f"{name}: no devices, the cell has no NPN marker, resistor body or MOS diffusion")]
+    passed, text = enclosure(taps(geometry.layers, kind), found, name, kind)
+
+    # dummies are only counted here, the ring is the finding
+    substrate = geometry.nets("tap", taps(geometry.layers, "p") - found.units)
+    notes = []
+    if found.boxes:
+        tied = sum(not off_net(unit_nets(geometry, box), substrate) for box in found.boxes)
+        notes.append(dummy_note(tied, len(found.boxes), "NPN unit", "NPN units"))
+    if not found.bodies.is_empty():
+        tied = tied_bodies(geometry, found.bodies, substrate)
+        notes.append(dummy_note(tied, found.bodies.count(), "resistor body", "resistor bodies"))
+    if notes:
+        text += ", " + " and ".join(notes)
+    return [(passed, text)]
+
+
+def own_ring(ring, device, others):
+    """The merged polygon of `ring` with a hole that holds `device` and nothing of `others`."""
+    for polygon in ring.each_merged():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if device.not_inside(inside).is_empty() and (others & inside).is_empty():
+                return polygon
+    return None
+
+
+def switch_findings(ptap, found, name, dbu):
+    if found.mos.is_empty():
+        return [(False, f"{name}: no switches, the cell has no MOS diffusion")]
+    switches = sorted(found.mos.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    misses = []
+    for switch in switches:
+        device = db.Region(switch)
+        if own_ring(ptap, device, found.region - device) is None:
+            box = switch.bbox()
+            misses.append((False, f"{name}: the switch at {um(box.left, dbu)}, {um(box.bottom, dbu)} um "
+                                  f"has no closed p-tap guard ring of its own"))
+    if misses:
+        return misses
+    return [(True, f"{name}: each of the {len(switches)} switches has a closed p-tap guard ring of its own")]
+
+
+def check_switch_rings(geometry, name):
+    return switch_findings(taps(geometry.layers, "p"), Devices(geometry.layers), name, geometry.dbu)
+
+
+def ring_cells(layout, cell, trans=None):
+    """Each placement of a cell of BLOCK_RINGS below `cell`, with its transformation into `cell`."""
+    trans = trans or db.ICplxTrans()
+    for inst in cell.each_inst():
+        child = layout.cell(inst.cell_index)
+        for each in inst.cell_inst.each_cplx_trans():
+            total = trans * each
+            if child.name in BLOCK_RINGS:
+                yield child, total
+            else:
+                yield from ring_cells(layout, child, total)
+
+
+def block_array(geometry, name, cell, trans, found, others, ntap_rings):
+    dbu = geometry.dbu
+    if not found.boxes:
+        return [(False, f"{name}: no NPN units, the cell has no 82/20 marker")]
+    ptap = taps(geometry.layers, "p")
+    count = len(found.boxes)
+    if own_ring(ptap, found.units, others) is None:
+        findings = [(False, f"{name}: {ARRAY_RING_MISS}, no p-tap loop holds all {count} NPN units "
+                            f"and no other device")]
+    else:
+        findings = [(True, f"{name}: closed p-tap guard ring around all {count} NPN units")]
+
+    # nets of the whole block
+    substrate = geometry.nets("tap", ptap - Devices(geometry.layers).units)
+    terminals = {centre_of(box): unit_nets(geometry, box) for box in found.boxes}
+    loose = {centre: off_net(nets, substrate) for centre, nets in terminals.items()}
+    ring_findings, places = dummy_ring(name, loose, unit_size(found.boxes), dbu)
+    findings.extend(ring_findings)
+
+    # a unit active in the cell itself must stay off the block's substrate net
+    own = Geometry(geometry.layout, cell)
+    own_substrate = own.nets("tap", taps(own.layers, "p") - Devices(own.layers).units)
+    active = [centre_of(box.transformed(trans)) for box in Devices(own.layers).boxes
+              if off_net(unit_nets(own, box), own_substrate)]
+    shorts = []
+    for centre in active:
+        shorted = [terminal for terminal, nets in terminals.get(centre, {}).items() if nets & substrate]
+        if not shorted:
+            continue
+        if centre in places:
+            where = "column {}, row {}".format(*places[centre])
+        else:
+            where = f"{um(centre[0], dbu)}, {um(centre[1], dbu)} um"
+        shorts.append(f"{name}: the substrate net of the dummies is shorted to the {listed(shorted)} "
+                      f"of the active unit at {where}")
+    for ring_name, ntap in ntap_rings:
+        if geometry.nets("tap", ntap) & substrate:
+            shorts.append(f"{name}: the substrate net of the dummies is shorted to the n-tap ring of {ring_name}")
+    findings.extend((False, text) for text in shorts)
+    if not shorts:
+        findings.append((True, f"{name}: the substrate net of the dummies holds no terminal of the "
+                               f"{len(active)} active units and no tap of the {len(ntap_rings)} n-tap rings"))
+    return findings
+
+
+def check_block(geometry, name):
+    layout, dbu = geometry.layout, geometry.dbu
+    order = list(BLOCK_RINGS)
+    placements = sorted(ring_cells(layout, geometry.cell),
+                        key=lambda item: (order.index(item[0].name), item[1].disp.y, item[1].disp.x))
+    findings = []
+    placed = Counter(cell.name for cell, _ in placements)
+    for cell_name in order:
+        if not placed[cell_name]:
+            findings.append((False, f"{name}: holds no instance of {cell_name}"))
+
+    # a ring around the whole block must not pass for the ring of one cell
+    loops = {kind: taps(geometry.layers, kind) for kind in set(BLOCK_RINGS.values())}
+    every_device = Devices(geometry.layers).region
+    entries = []
+    for cell, trans in placements:
+        label = f"{name}/{cell.name}"
+        if placed[cell.name] > 1:
+            label += f" at {um(trans.disp.x, dbu)}, {um(trans.disp.y, dbu)} um"
+        entries.append((label, cell, trans, drawn(layout, cell, trans)))
+    ntap_rings = [(cell.name, taps(layers, BLOCK_RINGS[cell.name])) for _, cell, _, layers in entries
+                  if BLOCK_RINGS[cell.name] != "p"]
+
+    for label, cell, trans, layers in entries:
+        found = Devices(layers)
+        kind = BLOCK_RINGS[cell.name]
+        others = every_device - found.region
+        if cell.name == "npn_array_ring":
+            findings.extend(block_array(geometry, label, cell, trans, found, others, ntap_rings))
+            continue
+        if found.region.is_empty():
+            findings.append((False, f"{label}: no devices, the cell has no NPN marker, resistor body "
+                                    f"or MOS diffusion"))
+            continue
+        findings.append(enclosure(loops[kind], found, label, kind, others))
+        if cell.name in SWITCH_RINGS:
+            findings.extend(switch_findings(loops["p"], found, label, dbu))
     return findings
 
 
@@ -272,7 +525,13 @@ def check_string(geometry, name):
     return findings
 
 
-CHECKS = {"array": check_array, "string": check_string}
+def ring_option(text):
+    cell, colon, kind = text.partition(":")
+    kind = kind if colon else "p"
+    if not cell or kind not in RING_NAMES:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CELL or CELL:KIND with KIND one of "
+                                         f"{', '.join(RING_NAMES)}")
+    return cell, kind
 
 
 def main(argv=None):
@@ -281,10 +540,18 @@ def main(argv=None):
                         help="an NPN array cell, checked for its guard ring and dummy ring")
     parser.add_argument("--string", action="append", default=[], metavar="CELL",
                         help="a resistor string cell, checked for its guard ring and end dummies")
+    parser.add_argument("--ring", action="append", default=[], metavar="CELL[:KIND]", type=ring_option,
+                        help="a cell checked for a closed ring of KIND (p, n or nhv, p if not given) "
+                             "around all its devices")
+    parser.add_argument("--switch-rings", action="append", default=[], metavar="CELL",
+                        help="a cell whose NMOS switches each need a closed p-tap ring of their own")
+    parser.add_argument("--block", action="append", default=[], metavar="CELL",
+                        help="the block, checked for the rings of the cells it places and for the "
+                             "NPN array's dummies on its own nets")
     parser.add_argument("gds", nargs="+", help="GDS files, each read on its own")
     args = parser.parse_args(argv)
-    if not args.array and not args.string:
-        parser.error("name at least one cell with --array or --string")
+    if not (args.array or args.string or args.ring or args.switch_rings or args.block):
+        parser.error("name at least one cell with --array, --string, --ring, --switch-rings or --block")
 
     status = 0
     layouts = []
@@ -295,8 +562,13 @@ def main(argv=None):
             print(f"ERROR {error}", file=sys.stderr)
             status = 2
 
-    wanted = [("array", cell) for cell in args.array] + [("string", cell) for cell in args.string]
-    for kind, cell in wanted:
+    wanted = ([(check_array, cell) for cell in args.array]
+              + [(check_string, cell) for cell in args.string]
+              + [(partial(check_ring, kind=kind), cell) for cell, kind in args.ring]
+              + [(check_switch_rings, cell) for cell in args.switch_rings]
+              + [(check_block, cell) for cell in args.block])
+    geometries = {}
+    for check, cell in wanted:
         found = [(path, layout) for path, layout in layouts if layout.has_cell(cell)]
         if not found:
             files = ", ".join(path for path, _ in layouts) or "no readable GDS"
@@ -304,9 +576,10 @@ def main(argv=None):
             status = 2
             continue
         for path, layout in found:
-            geometry = Geometry(layout, layout.cell(cell))
+            if (path, cell) not in geometries:
+                geometries[(path, cell)] = Geometry(layout, layout.cell(cell))
             where = f" (in {path})" if len(found) > 1 else ""
-            for passed, text in CHECKS[kind](geometry, cell):
+            for passed, text in check(geometries[(path, cell)], cell):
                 print(f"{'ok' if passed else 'MISS'} {text}{where}")
                 if not passed:
                     status = max(status, 1)
