@@ -24,8 +24,8 @@ export PIP_DISABLE_PIP_VERSION_CHECK = 1
 
 all: views signoff
 
-views: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/netlist/brokaw.spice $(BUILD)/block/brokaw.sym \
-	$(BENCHES:%=$(BUILD)/benches/%.spice)
+views: $(CELLS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/brokaw.gds $(BUILD)/netlist/brokaw.spice \
+	$(BUILD)/block/brokaw.sym $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 # python3 on a fresh Debian is 3.13, which the pinned packages refuse, so 3.11 is called by name.
 # Debian 13 can take python3.11 from Debian 12 but not python3.11-venv, so where ensurepip is
@@ -70,6 +70,17 @@ $(BUILD)/gds/npn_startup_ring.gds: $(BUILD)/gds/npn_startup.gds
 $(BUILD)/gds/comp_cap_ring.gds: $(BUILD)/gds/comp_cap.gds
 $(BUILD)/gds/res_null_ring.gds: $(BUILD)/gds/res_null.gds
 
+# the block's routing follows its schematic netlist, and it places the ring cells' .mag files
+$(BUILD)/tcl/brokaw.tcl: $(BUILD)/netlist/brokaw.spice $(BUILD)/cells.txt
+	$(PYTHON) -m refcells.brokaw.layout $< $@
+
+$(BUILD)/gds/brokaw.gds: $(BUILD)/tcl/brokaw.tcl $(filter %_ring.gds,$(CELLS:%=$(BUILD)/gds/%.gds))
+	rm -f $@
+	cd $(BUILD)/mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../tcl/brokaw.tcl < /dev/null > brokaw.magic.log 2>&1 \
+		|| { tail -20 brokaw.magic.log; exit 1; }
+	@! grep -n "^Error" $(BUILD)/mag/brokaw.magic.log || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(BUILD)/mag/brokaw.magic.log; exit 1; }
+
 # Magic stops a script at its first error but still exits 0, so the log is read too
 $(BUILD)/gds/%.gds: $(BUILD)/tcl/%.tcl $(BUILD)/netlist/%.spice $(BUILD)/xschem/%.sym
 	rm -f $@
@@ -103,8 +114,12 @@ symbols: views
 
 check-structure: views
 	$(PYTHON) -m refcells.checks.structure --array npn_array_ring \
-		--string res_string_ring --string trim_ladder_ring \
-		$(BUILD)/gds/npn_array_ring.gds $(BUILD)/gds/res_string_ring.gds $(BUILD)/gds/trim_ladder_ring.gds
+		--string res_string_ring --string trim_ladder_ring --string res_bias_ring --string res_null_ring \
+		--ring pfet_mirror_ring:nhv --ring comp_cap_ring:nhv --ring npn_startup_ring --ring trim_ladder_ring \
+		--switch-rings trim_ladder_ring --block brokaw \
+		$(BUILD)/gds/npn_array_ring.gds $(BUILD)/gds/res_string_ring.gds $(BUILD)/gds/trim_ladder_ring.gds \
+		$(BUILD)/gds/res_bias_ring.gds $(BUILD)/gds/res_null_ring.gds $(BUILD)/gds/pfet_mirror_ring.gds \
+		$(BUILD)/gds/comp_cap_ring.gds $(BUILD)/gds/npn_startup_ring.gds $(BUILD)/gds/brokaw.gds
 
 # runs ngspice, so it is not part of views; the committed document is compared in pytest
 hand: views

@@ -220,7 +220,7 @@ def tcl(layout, gds_dir="../gds"):
 
     for label in layout.labels:
         lines.append(box(label.rect))
-        lines.append(f"label {label.text} c {label.layer}")
+        lines.append(f"label {{{label.text}}} c {label.layer}")
         if label.port:
             lines.append(f"port make {label.port}")
             lines.append("port class inout")

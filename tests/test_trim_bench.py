@@ -99,7 +99,7 @@ def test_figures_by_hand_from_the_swept_values(runs, name):
 
     curve = np.array([vref[code, temp] for temp in temps])
     middle = vref[code, 27.0]
-    assert temps[0] == -40 and temps[-1] == 125 and 27.0 in temps and len(temps) == 35
+    assert temps[0] == -40 and temps[-1] == 125 and 27.0 in temps and len(temps) == 17
     assert figures["tc_ppm"] == pytest.approx((curve.max() - curve.min()) / (middle * 165) * 1e6, abs=1e-5)
     assert figures["bow_pct"] == pytest.approx((curve.max() - curve.min()) / middle * 100, abs=1e-5)
     assert figures["error_mv"] == pytest.approx((middle - target) * 1000, abs=1e-5)
@@ -150,3 +150,32 @@ def test_ratio_4to1_at_ff_hot_prints_failing_figures(runs):
     result, figures = trim_figures(runs, "trim_4to1")
     assert figures["tc_ppm"] > 50
     assert set(trim.FAILING) <= set(figures)
+
+
+def test_an_op_does_not_start_from_the_previous_solution(tmp_path):
+    # the trim deck runs every code on one loaded circuit, so each sweep's first point must be the
+    # point solved from the nodeset: the same vref, to the last digit and in as many iterations,
+    # fresh, after another code's op, and after another code's temperature sweep
+    control = [
+        ".option gminsteps=20 itl1=500 itl2=500 reltol=1e-5 rshunt=1e12", ".nodeset v(vref)=1.2",
+        ".control", "set numdgt=15", "let high = @vvdd[dc]", "option temp = 27",
+        "alter vtrim4 dc = high", "op", "print v(vref)", "rusage totiter",
+        "alter vtrim4 dc = 0", "alter vtrim2 dc = high", "alter vtrim0 dc = high", "op", "print v(vref)",
+        "dc temp 125 -40 -15", "alter vtrim4 dc = high", "alter vtrim2 dc = 0", "alter vtrim0 dc = 0",
+        "option temp = 27", "rusage totiter", "op", "print v(vref)", "rusage totiter",
+        "dc temp 27 125 12.25", "print v(vref)[0]", ".endc",
+    ]
+    header = ["* op history at tt"] + kit.header("tt") + [".param vdd=3.3"]
+    header += [f".include {BUILD / 'netlist' / cell}.spice" for cell in probe.BLOCK_CELLS]
+    header += ["xdut vdd 0 vref trim4 trim3 trim2 trim1 trim0 ibias_a ibias_b brokaw", "vvdd vdd 0 dc 3.3",
+               "vbias_a ibias_a 0 dc 1.0", "vbias_b ibias_b 0 dc 1.0", "cload vref 0 2p"]
+    header += [f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(5)]
+    output = run_deck(tmp_path, header + control + [".end"])
+    values = [line.split("=")[1].strip() for line in output.splitlines()
+              if line.strip().startswith("v(vref) =") or line.strip().startswith("v(vref)[0] =")]
+    iterations = [int(line.split("=")[1]) for line in output.splitlines() if "Total iterations" in line]
+    assert len(values) == 4 and len(iterations) == 3, output[-2000:]
+    fresh, other, after, first_of_sweep = values
+    assert after == fresh and first_of_sweep == fresh and other != fresh
+    # the iterations of the last op alone, against those of the first
+    assert iterations[2] - iterations[1] == iterations[0]

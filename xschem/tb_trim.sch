@@ -54,7 +54,7 @@ C {code_shown.sym} -400 360 0 0 {name=control only_toplevel=false value="
 set num_threads=1
 
 * vectors that live across analyses are made first, in the const plot
-let ntemp = 35
+let ntemp = 17
 let npoint = 32 * ntemp
 let temps = vector(ntemp)
 let vrefs = vector(npoint) * 0
@@ -92,77 +92,53 @@ let last = 0
 let solved_again = 0
 let confirmed = 0
 let false_points = 0
-let hot = vector(21)
-let cold = vector(14)
+let hot = vector(9)
+let cold = vector(9)
 
-* -40 to 125 C in 5 C steps, with 27 C between 25 and 30
+* -40 to 27 C in 8 steps of 8.375 C, then on to 125 C in 8 steps of 12.25 C, both exact in binary so
+* that each sweep has its 9 points. Each temperature point costs about 15 ms on the extracted block,
+* most of a run, and the box TC of the nominal part reads within 0.1 ppm/C of a 5 C grid.
 while index < ntemp
-  let temps[index] = -40 + 5 * index
-  if index = 14
-    let temps[index] = 27
-  end
-  if index > 14
-    let temps[index] = -45 + 5 * index
+  let temps[index] = -40 + 8.375 * index
+  if index > 8
+    let temps[index] = 27 + 12.25 * (index - 8)
   end
   let index = index + 1
 end
 
-* every code at 27 C, mid-scale first as the tester's reading
-* reset before each op, because an op that follows another code can land on a false solution
+* every code in two sweeps out from 27 C, mid-scale first: its 27 C point is the tester's reading.
+* A sweep that climbs from -40 C fell off the true solution near 125 C at ff_hot (code 30), and
+* ngspice's error there voids the run. The first point of each sweep is solved from the nodeset
+* with every junction set afresh, and gives the same vref to the last digit, in the same number
+* of iterations, after a reset as after another code's sweep (tests/test_trim_bench.py), so the
+* codes share one loaded circuit and a reset is kept for the points solved again.
 let index = 0
 while index < 32
   let ncode = (index + 16) % 32
-  reset
   alter vtrim0 dc = high * (ncode % 2)
   alter vtrim1 dc = high * (floor(ncode / 2) % 2)
   alter vtrim2 dc = high * (floor(ncode / 4) % 2)
   alter vtrim3 dc = high * (floor(ncode / 8) % 2)
   alter vtrim4 dc = high * (floor(ncode / 16) % 2)
-  option temp = 27
-  op
-  let value = v(vref)
-  setplot const
-  destroy all
-  let vrefs[ncode * ntemp + 14] = value
-  let index = index + 1
-end
-
-* every code over temperature, in two sweeps out from 25 C, each from the nodeset. A sweep that
-* climbs from -40 C fell off the true solution near 125 C at ff_hot (code 30), and ngspice's
-* error there voids the run.
-let ncode = 0
-while ncode < 32
-  reset
-  alter vtrim0 dc = high * (ncode % 2)
-  alter vtrim1 dc = high * (floor(ncode / 2) % 2)
-  alter vtrim2 dc = high * (floor(ncode / 4) % 2)
-  alter vtrim3 dc = high * (floor(ncode / 8) % 2)
-  alter vtrim4 dc = high * (floor(ncode / 16) % 2)
-  dc temp 25 125 5
+  dc temp 27 125 12.25
   let hot = v(vref)
   setplot const
   destroy all
-  reset
-  alter vtrim0 dc = high * (ncode % 2)
-  alter vtrim1 dc = high * (floor(ncode / 2) % 2)
-  alter vtrim2 dc = high * (floor(ncode / 4) % 2)
-  alter vtrim3 dc = high * (floor(ncode / 8) % 2)
-  alter vtrim4 dc = high * (floor(ncode / 16) % 2)
-  dc temp 25 -40 -5
+  dc temp 27 -40 -8.375
   let cold = v(vref)
   setplot const
   destroy all
   let j = 0
-  while j < 14
-    let vrefs[ncode * ntemp + j] = cold[13 - j]
+  while j < 9
+    let vrefs[ncode * ntemp + j] = cold[8 - j]
     let j = j + 1
   end
   let j = 1
-  while j < 21
-    let vrefs[ncode * ntemp + 14 + j] = hot[j]
+  while j < 9
+    let vrefs[ncode * ntemp + 8 + j] = hot[j]
     let j = j + 1
   end
-  let ncode = ncode + 1
+  let index = index + 1
 end
 
 * each point against 0 V to the supply, and against the line through its neighbours in temperature

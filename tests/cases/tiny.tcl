@@ -26,7 +26,7 @@ paint m2
 box 0.670um 0.070um 0.930um 0.330um
 paint via1
 box 0.000um 0.000um 0.400um 0.400um
-label A c m1
+label {A} c m1
 port make 1
 port class inout
 port use signal
