@@ -24,7 +24,7 @@ TOP = "brokaw"
 POWER = ("vdd", "vss")
 
 # rows from south to north, each from west to east
-ROWS = (("xladder", "xstring"), ("xstartup", "xcap", "xnull", "xbias", "xarray"), ("xmirror",))
+ROWS = (("xladder", "xstring"), ("xstartup", "xbias", "xcap", "xnull", "xarray"), ("xmirror",))
 
 # R2's bottom returns to the vss pin on a wire of its own, under the bottom row
 OWN_GROUND = "xladder"
@@ -427,7 +427,12 @@ def main():
         parser.exit(1, f"layout: {error}\n")
     Path(args.tcl).write_text(magic.tcl(layout))
     box = layout.bbox()
-    print(f"{TOP}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um")
+    print(f"{TOP}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um, lower left at "
+          f"({box.x0 / 1000:.2f}, {box.y0 / 1000:.2f})")
+    for instance in layout.instances:
+        cell = instance.cell.bbox().moved(instance.x, instance.y)
+        print(f"{instance.name} {instance.cell.name}: at ({cell.x0 / 1000:.2f}, {cell.y0 / 1000:.2f}), "
+              f"{cell.width / 1000:.2f} x {cell.height / 1000:.2f} um")
     for (first, second), (a, b) in router.pair_lengths.items():
         print(f"{first}/{second}: {a / 1000:.3f} and {b / 1000:.3f} um")
 
