@@ -22,9 +22,11 @@ around it, inside a ring of 16 dummy units, and the guard ring wraps it
 are built in their rings (``pfet_mirror_ring``, ``res_string_ring``,
 ``trim_ladder_ring``), sized from the design table, and the block's other four
 cells are instances of them (``res_bias_ring``, ``npn_startup_ring``,
-``comp_cap_ring``, ``res_null_ring``). All nine cells are clean in the drc,
-lvs and pex checks of the sign-off run. A finding is open until
-its covering run exists and passes.
+``comp_cap_ring``, ``res_null_ring``). The block's layout places the eight
+ring cells and routes them (``build/gds/brokaw.gds``). All nine cells and the
+block are clean in the drc, lvs and pex checks of the sign-off run, and every
+row is judged on the block's extracted netlist. A finding is open until its
+covering run exists and passes.
 
 .. list-table::
    :header-rows: 1
@@ -250,10 +252,13 @@ its covering run exists and passes.
      - ``make views`` builds every view and runs nothing else, and every
        ``[[fault]]`` names it as its build line.
      - Every ``[[fault]]`` entry, and the CI time table.
-     - Fixed for the four faults planted so far (guard_ring_deleted,
-       npn_ratio_4to1_vref, startup_disconnected and trim_switch_shorted),
-       which the sign-off run of ``.ci/run`` on a clean clone of commit
-       1d93cf8, held to 2 cores, catches in 70 s.
+     - Fixed for all six ``[[fault]]`` entries (guard_ring_deleted, both
+       npn_ratio_4to1 entries, r2_unit_removed, startup_disconnected and
+       trim_switch_shorted), each of which rebuilds its patched copy with
+       ``make views``, block layout included, and no sign-off. The sign-off
+       run of ``.ci/run`` on a clean clone of commit f9a83fb, held to 2
+       cores, catches all six on the extracted block (see the README's CI
+       time).
    * - 13
      - The TC faults and the pre-layout Monte Carlo were scheduled before
        their bench.
@@ -321,7 +326,14 @@ its covering run exists and passes.
      - The layout step gives brokaw its GDS and the two faults their layout
        sides together.
      - A sign-off run with the block's GDS, every fault caught.
-     - Open. The block has no layout.
+     - Covered. ``[[cell]] brokaw`` names ``build/gds/brokaw.gds``, which
+       ``refcells/brokaw/layout.py`` routes from the schematic's netlist, so
+       the start-up fault's schematic edit leaves the emitter unrouted in the
+       layout too, and the trim_switch_shorted patch now takes the bit-2
+       switch out of the ladder's layout as well as its netlist. In the
+       sign-off run of ``.ci/run`` on a clean clone of commit f9a83fb every
+       row is judged on the extracted block, drc, lvs and pex pass on it,
+       and all six faults are caught there.
    * - 18
      - Nothing checked that the trim deck really steps temperature.
      - medium

@@ -232,11 +232,20 @@ while rounds < limit
       echo $&tnow C read $&value V and is run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 1u 20u
-      let last = length(v(vref)) - 1
-      let vrefs[k] = v(vref)[last]
-      let idds[k] = -i(vvdd)[last] * 1e6
-      let biases[k] = i(vbias_a)[last] * 1e6
+      let vrefs[k] = v(vref)
+      let idds[k] = -i(vvdd) * 1e6
+      let biases[k] = i(vbias_a) * 1e6
+      * a transient from a point outside 0 V to the supply has no meaning and can stop on a
+      * time step too small, which voids the run, so that point goes on to the power-up
+      if (vrefs[k] > 0) & (vrefs[k] < high)
+        tran 1u 20u
+        let last = length(v(vref)) - 1
+        let vrefs[k] = v(vref)[last]
+        let idds[k] = -i(vvdd)[last] * 1e6
+        let biases[k] = i(vbias_a)[last] * 1e6
+      else
+        echo its operating point lies at $&vrefs[k] V, outside 0 V to the supply, so it is not run
+      end
       setplot const
       destroy all
     end

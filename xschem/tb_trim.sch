@@ -253,9 +253,16 @@ while rounds < limit
       echo code $&ncode at $&tnow C read $&previous V, run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 1u 20u
-      let last = length(v(vref)) - 1
-      let value = v(vref)[last]
+      let value = v(vref)
+      * a transient from a point outside 0 V to the supply has no meaning and can stop on a
+      * time step too small, which voids the run, so that point goes on to the power-up
+      if (value > 0) & (value < high)
+        tran 1u 20u
+        let last = length(v(vref)) - 1
+        let value = v(vref)[last]
+      else
+        echo its operating point lies at $&value V, outside 0 V to the supply, so it is not run
+      end
     end
     if method = 4
       echo code $&ncode at $&tnow C read $&previous V, powered up from zero for 50 us

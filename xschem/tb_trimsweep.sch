@@ -211,9 +211,16 @@ while rounds < limit
       echo code $&n read $&value V and is run for 20 us from its operating point
       option noopiter=0 gminsteps=20
       op
-      tran 1u 20u
-      let last = length(v(vref)) - 1
-      let vrefs[n] = v(vref)[last]
+      let vrefs[n] = v(vref)
+      * a transient from a point outside 0 V to the supply has no meaning and can stop on a
+      * time step too small, which voids the run, so that point goes on to the power-up
+      if (vrefs[n] > 0) & (vrefs[n] < high)
+        tran 1u 20u
+        let last = length(v(vref)) - 1
+        let vrefs[n] = v(vref)[last]
+      else
+        echo its operating point lies at $&vrefs[n] V, outside 0 V to the supply, so it is not run
+      end
       setplot const
       destroy all
     end

@@ -119,7 +119,32 @@ The block's sizes live once, in `refcells/brokaw/design.toml`, which `refcells/b
 | xstartup | npn_startup_ring | the start-up branch: two diode-connected units hold sb at two VBE, and the start-up transistor (collector vdd, base sb, emitter vref) pulls vref up until the core conducts |
 | xcap, xnull | comp_cap_ring, res_null_ring | the loop's compensation, a Miller capacitor from c2 to vref behind a series resistor |
 
-The block is listed in `signoff/brokaw.toml` with no layout yet, so every row is judged on the schematic. `doc/hand_analysis.md` gives its operating point at each corner at -40, 27 and 125 C beside the hand values (within 2% on the currents, node voltages and base-current ratio).
+The block's layout (next section) is listed in `signoff/brokaw.toml` as `[[cell]] brokaw`, so drc, lvs and pex run on it and every row is judged on its extracted netlist. `doc/hand_analysis.md` gives its operating point at each corner at -40, 27 and 125 C beside the hand values (within 2% on the currents, node voltages and base-current ratio).
+
+## Block layout
+
+`refcells/brokaw/layout.py` places the eight ring cells of the schematic and routes the block in Magic Tcl, and `make views` draws it into `build/gds/brokaw.gds` (top cell `brokaw`). Its connectivity is read from the schematic's netlist (`build/netlist/brokaw.spice`), so a net changed in `xschem/brokaw.sch` moves in the layout too, and a net with a single pin that is no port of the block is left unrouted. A schematic whose instances differ from the floorplan's, whose cell is not built, or whose nets disagree with a cell's ports stops the build with a clear error.
+
+![Layout of brokaw](doc/brokaw.png)
+
+The cells stand in three rows, each aligned on the east. Every ring cell brings its ports to its north edge on metal 2, so a routing channel lies above each row. A port's metal-2 stub rises into the channel to a metal-1 track. A net whose pins all lie in one channel is joined there (r2b, sb, sm and cz), and every other net runs east along its track to a metal-2 spine east of the rows, which joins the channels and, for a port of the block, runs on to the north edge. Metal 3 carries only vdd and vss, as two rails in each channel fed by a vdd trunk on the west and a vss trunk on the east, with both supply pins at the south ends of the trunks. A ring's own net is tapped on the ring's north side. The ladder's ring, which is R2's ground, is tapped on its south side instead, and its own metal-3 wire runs under the bottom row to the vss pin, where it meets the trunk, so the output stage's pull-down current never flows in R2's ground return.
+
+| instance | cell | lower left (um) | size (um) |
+|---|---|---|---|
+| xladder | trim_ladder_ring | 130.69, 4.00 | 196.99 x 39.49 |
+| xstring | res_string_ring | 335.68, 4.00 | 30.21 x 29.05 |
+| xstartup | npn_startup_ring | 31.95, 60.49 | 68.71 x 25.16 |
+| xbias | res_bias_ring | 108.66, 60.49 | 20.12 x 69.55 |
+| xcap | comp_cap_ring | 136.78, 60.49 | 123.27 x 24.93 |
+| xnull | res_null_ring | 268.05, 60.49 | 9.93 x 32.75 |
+| xarray | npn_array_ring | 285.98, 60.49 | 79.91 x 70.62 |
+| xmirror | pfet_mirror_ring | 6.50, 155.11 | 359.39 x 28.32 |
+
+Positions are from the block's lower-left corner, as `.venv/bin/python -m refcells.brokaw.layout build/netlist/brokaw.spice build/tcl/brokaw.tcl` prints them. The block is 387.39 x 203.44 um, so `brokaw.area_um2` is 78,809 um2, which misses the stretch row area (40,000 um2). The mirror's single row of 40 fingers of 16 um is 359 um long and sets the block's width, and the rows below it are only partly filled.
+
+The resistor string and the trim ladder share the bottom row, with the string at its east end, next to the spines. The NPN array stands whole at the east end of the middle row, under the mirror's ports, with the compensation pair beside it, the nulling resistor 8 um from the array, so that c2 and vref stay short. The start-up transistor and its diodes are at the west end of that row with the bias resistors, 185 um from the array. c1 and c2 run side by side on the same layers from the array to the mirror, as do e1 and e2 from the array to the string, with adjacent spines and adjacent tracks. The generator stretches the spacing of each pair's tracks in its upper channel until both nets of the pair have one length, 85.255 um for c1 and c2 and 145.660 um for e1 and e2 (centre lines from port to port).
+
+`tests/test_layout.py` checks the floorplan against the schematic (an extra, a missing and an unbuilt instance, and a cell with the wrong number of nets fail), that no cells overlap, that every port is a labelled pin on the block's edge with vdd and vss on metal 3, that metal 3 carries only the supplies, that the pairs have equal lengths (c1's also by hand from the drawn ports), that the ladder's ground reaches the vss pin on its own wire, and that the start-up fault's schematic leaves the emitter's stub out. The picture is rendered from the built GDS by `.venv/bin/python -m refcells.picture build/gds/brokaw.gds doc/brokaw.png --cell brokaw`, in the kit's layer colours, and names in its caption and in its PNG text chunks the commit that built it.
 
 ## Placing the block
 
@@ -153,22 +178,22 @@ The specification's supply_current row (at most 60 uA) is read at 3.3 V; at 3.6 
 
 `doc/compensation.md`, written by `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md --workers 4` (about 3 minutes on 4 threads), compares five schemes at 18 sizes in all: an accumulation capacitor from c2 to vref, an inversion capacitor from vref to vdd, two nfet capacitors in series from c2 to vref with a resistor-held midpoint, an accumulation capacitor from c2 to vdd, and the first with a resistor in series. Each is run at the five corners, at 2.7 and 3.6 V, with 0 and 10 pF on vref, and its capacitance is read at its own bias from the kit's model at -40, 27 and 125 C. The chosen one is the smallest that keeps 45 degrees of phase margin everywhere and the specification's 45 dB of PSRR at 1 kHz: 12 fingers of 16/8 um behind one 0.69/20 um unit, with 50.3 degrees at worst (fs_hot, 2.7 V, 10 pF) in that study. The plain Miller capacitor needs 20 fingers for 45 degrees, and then its PSRR falls to 43.3 dB. The capacitors to vdd (b and d) never reach 45 degrees at the sizes tried, and the series pair reaches 37.4 degrees at 12978 um2.
 
-The loop is broken at the core's bases (xarray's pins on vref). A break at the output stage's gate leaves the positive inner loop through the capacitor closed, and the phase read there rises by 230 to 280 degrees, so no margin can be read at the gate.
+The loop is broken at the core's bases. The loop bench finds them by connectivity, as the kit's NPN units whose base is on vref and whose collector is on c1 (one unit, emitter e1) or c2 (the emitter ratio's eight, emitter e2), so the start-up transistor and the dummies are left alone. On the schematic the break is at xarray's pins on vref, and on the flat extracted netlist at each unit's base, and a netlist without those nets or with another count of units stops the bench with an error. A break at the output stage's gate leaves the positive inner loop through the capacitor closed, and the phase read there rises by 230 to 280 degrees, so no margin can be read at the gate.
 
 ## Benches
 
 | bench | kind | prints | rows | runs in the sign-off | time of one run |
 |---|---|---|---|---|---|
-| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 2.2 s |
-| psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 1.6 s |
-| loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 1.7 s |
-| startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.7 s |
-| linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 9.2 s |
-| loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 8.6 s |
-| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 6.7 s |
-| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code at 27 C, then every code over -40 to 125 C in 5 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 42.7 s |
+| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 1.2 s |
+| psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 0.7 s |
+| loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 0.8 s |
+| startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 4.0 s (1 us ramp) |
+| linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 11.0 s |
+| loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 9.4 s |
+| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 6.4 s |
+| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code in two DC sweeps of temperature out from 27 C, to -40 C in 8.375 C steps and to 125 C in 12.25 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 20.1 s |
 
-The times are single ngspice runs at tt on this machine, each on one thread, with the kit's library loading included.
+The times are single ngspice runs at tt on the extracted block, each on one idle thread of this machine with ngspice set up as the sign-off sets it, with the kit's library loading included, rerun from the run folders of the sign-off run of `.ci/run` on a clean clone of commit f9a83fb. The loop bench's time is its command's, with its two ngspice runs.
 
 ### Start-up
 
@@ -222,7 +247,7 @@ These are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab.
 
 ### Trim routine and trim bench
 
-The part is trimmed at test by one reading of vref at 27 C with the trim code at mid-scale (16). `refcells/trim.py` predicts the part's vref at every code as the reading plus that code's offset from mid-scale in the nominal code table, takes the code whose prediction lies nearest the target, and clamps it to 0 to 31, reporting the error it expects. A prediction that lies exactly half an LSB from two codes goes to the lower code, whose vref is higher. A reading that is missing, not a number, or outside 0 V to the supply stops with an error, as does a table that is not 32 falling values. The target and the nominal table are constants of the typical part in the `[trim]` section of the design table, written by `.venv/bin/python -m refcells.brokaw.trimtable` from the trim deck at tt and 3.3 V with no mismatch: the target is the 27 C vref at which the box TC over -40 to 125 C is least, with the codes interpolated in steps of 1/100 of a code. It lies at code 15.95, 1.217895 V, where the box TC is 13.36 ppm/C.
+The part is trimmed at test by one reading of vref at 27 C with the trim code at mid-scale (16). `refcells/trim.py` predicts the part's vref at every code as the reading plus that code's offset from mid-scale in the nominal code table, takes the code whose prediction lies nearest the target, and clamps it to 0 to 31, reporting the error it expects. A prediction that lies exactly half an LSB from two codes goes to the lower code, whose vref is higher. A reading that is missing, not a number, or outside 0 V to the supply stops with an error, as does a table that is not 32 falling values. The target and the nominal table are constants of the typical part in the `[trim]` section of the design table, written by `.venv/bin/python -m refcells.brokaw.trimtable` from the trim deck at tt and 3.3 V with no mismatch: the target is the 27 C vref at which the box TC over -40 to 125 C is least, with the codes interpolated in steps of 1/100 of a code. It lies at code 15.95, 1.217895 V, where the box TC is 13.29 ppm/C on the trim deck's grid (13.36 ppm/C on the 5 C grid that the deck used until the layout's issue, with the same target).
 
 | constant | value |
 |---|---|
@@ -230,7 +255,7 @@ The part is trimmed at test by one reading of vref at 27 C with the trim code at
 | code 0 / 16 / 31 at 27 C | 1.252140 / 1.217787 / 1.185577 V |
 | LSB at 27 C | 2.15 mV |
 
-The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the reading, the code and the sweep share one mismatch draw) reads every code at 27 C and over -40 to 125 C in 5 C steps, each code and each sweep starting from the nodeset. Its post script is the same routine: it picks the code from the mid-scale reading and prints code, clamped, reading_v, expected_error_mv, error_mv (the trimmed vref at 27 C less the target), tc_ppm (the box TC of the picked code over the whole range, against its 27 C value), margin_mv (how far inside the 27 C range of the 32 codes the target lies, negative outside) and bow_pct (the peak-to-peak of the picked code as a share of its 27 C value). Every point is checked against 0 V to the supply and against its neighbours in temperature and code, and a suspect is solved again by four methods in turn: gmin stepping, source stepping, a transient from its operating point, and a power-up from zero (see the design review, finding 15). A point that stays false makes the run print figures that fail every row, with the reason, rather than stop.
+The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the reading, the code and the sweep share one mismatch draw) runs two DC sweeps of temperature for every code, out from 27 C to -40 C in 8 steps of 8.375 C and to 125 C in 8 steps of 12.25 C, mid-scale first, so that its 27 C point is the tester's reading. The first point of each sweep is an operating point solved from the nodeset. ngspice sets every junction afresh for it, and `tests/test_trim_bench.py` shows it gives the same vref to the last digit, in the same number of iterations, after a reset as after another code's op or temperature sweep, so the codes share one loaded circuit and only a point solved again starts with a reset. Each temperature point costs about 15 ms on the extracted block, which is most of a run, so the grid has 17 temperatures. At tt on the extracted block the box TC of the picked code reads 13.49 ppm/C on this grid and 13.56 ppm/C on a 5 C grid (`signoff sim` of the two decks, not sign-off runs). Its post script is the same routine: it picks the code from the mid-scale reading and prints code, clamped, reading_v, expected_error_mv, error_mv (the trimmed vref at 27 C less the target), tc_ppm (the box TC of the picked code over the whole range, against its 27 C value), margin_mv (how far inside the 27 C range of the 32 codes the target lies, negative outside) and bow_pct (the peak-to-peak of the picked code as a share of its 27 C value). Every point is checked against 0 V to the supply and against its neighbours in temperature and code, and a suspect is solved again by four methods in turn: gmin stepping, source stepping, a transient from its operating point, and a power-up from zero (see the design review, finding 15). A point that stays false makes the run print figures that fail every row, with the reason, rather than stop.
 
 | corner | code | tc_ppm | error_mv | margin_mv | bow_pct | points solved again |
 |---|---|---|---|---|---|---|
@@ -297,51 +322,56 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | output impedance 384 to 421 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
 | the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the schematic; the mirror's outputs have no cascode |
 | three sigma of ladder mismatch takes the major carry at tt and 125 C to 3.85 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md`, Trim | hand analysis; one sigma reaches 3.16 mV. The 40 samples of trim_step_mc read up to 3.67 mV (see Figures) |
-| the loop bench finds the core's bases by the schematic's instance name xarray | `refcells/brokaw/loop_bench.py` | the extracted netlist will need them found another way |
-| the structure check does not look at the rings of res_bias, npn_startup, comp_cap and res_null | `refcells/checks/structure.py` | not extended to the block's four later cells |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
 | the nominal part's bow is 0.223% at tt against 0.18% | stretch row curvature_bow | missed on the schematic; the cell has no curvature correction |
-| a trim-bench run takes 43 s at tt on one thread, and up to a few minutes for a fault copy with many points to solve again | `xschem/tb_trim.sch` | CI took 42 min 13 s on 2 cores beside `make mc`; the layout step adds extracted runs, so the deck must become faster first |
 | a point on which the power-up from zero and one other method land alike is kept even off its neighbours' line | the three benches' operating-point ladder | a false solution that a power-up from zero also reaches would stand; none was seen in the 300-sample runs, and `tests/test_benches.py` and `tests/test_trimsweep.py` plant such a point to show the rule |
 | the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
 | one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V, inside 1.17 to 1.27 V. The trim absorbs it: one run of the trim deck on the block's netlists with that unit made a dummy, at tt (`tests/test_trim_bench.py`'s helper, not a sign-off), reads 1.1861 V at mid-scale, picks code 1 and gives 17.6 ppm/C, an error of -1.64 mV and a range margin of 0.37 mV, all inside their rows. The routine expected +0.44 mV, because the fault's code table differs from the nominal one |
 | one of the twelve compensation-capacitor fingers removed, from the same draw | stretch row loop_phase_margin only | the worst phase margin falls from 50.4 to 46.4 degrees and PSRR and start-up do not change, so no binding row catches it |
-| one trim switch finger at L = 0.25 um, from the same draw | the simulator only | ngspice refuses it because the model has no bin for that length; no check of the project sees it, and DRC will once the block has a layout |
+| one trim switch finger at L = 0.25 um, from the same draw | the simulator only | ngspice refuses it because the model has no bin for that length; no check of the project sees it. The block now has a layout, but the fault was drawn on the netlist and was not tried in the ladder's generator, so whether Magic's device generator or DRC refuses it is not known |
 | one ladder switch's body opened, from the same draw | none | no figure changes; the fault is benign |
 | a 0.9 V supply step in 1 us moves vref by 0.39 to 0.61 V, and a 1 us supply ramp takes vref to 2.1 to 2.7 V | line-step and start-up benches | no row bounds either; a block fed from vref must tolerate them |
+| the block is 78,809 um2 against the 40,000 um2 of the stretch row area | `refcells/brokaw/layout.py` | the mirror's single row of 40 fingers is 359 um long and sets the width, and the rows below it are only partly filled; folding the mirror into two rows would halve the width, and the common-centroid pattern would have to be redone for it |
+| a dummy of the NPN array tied by a top-level wire to a net that reaches no active unit and no n-tap ring (a trim gate, sb or cz) is not seen by the structure check | `refcells/checks/structure.py` | LVS of the block would fail on such a wire |
+| the loop bench finds the core's bases on nets named vref, c1 and c2; an extraction with wire resistance (`parasitics = "rc"`) would split vref into pieces and stop the bench with an error | `refcells/brokaw/loop_bench.py` | the block is extracted with capacitances only |
+| the DC temperature sweeps on the extracted block fall onto false points (vref near -6 V) more often than on the schematic, 8 points solved again at tt against 3 | `xschem/tb_trim.sch` | every such point is solved again and found; none stayed false in the sign-off |
 
 ## Structure check
 
-`refcells/checks/structure.py` reads built GDS files with the klayout module and confirms, from geometry alone, what the sign-off does not look for. NPN units are found by their 82/20 marker and resistor bodies by the 66/13 marker over poly, and nets come from KLayout's connectivity of the drawn layers, with poly taken as poly less the resistor body.
+`refcells/checks/structure.py` reads built GDS files with the klayout module and confirms, from geometry alone, what the sign-off does not look for. NPN units are found by their 82/20 marker, resistor bodies by the 66/13 marker over poly and MOS devices by their diffusion under poly, and nets come from KLayout's connectivity of the drawn layers, with poly taken as poly less the resistor body and a gate splitting its diffusion.
 
-| cell | finding |
+| option | finding |
 |---|---|
-| NPN array (`--array`) | a merged p-tap polygon with a hole that holds every unit; every site on the edge of the unit lattice holds a unit whose emitter, base and collector are all on the substrate net; at least one active unit inside |
-| resistor string and trim ladder (`--string`) | a merged p-tap polygon with a hole that holds every body; in every row, the west and east units have both heads on one net, which is the substrate net |
+| `--array CELL` | a merged p-tap polygon with a hole that holds every NPN unit; every site on the edge of the unit lattice holds a unit whose emitter, base and collector are all on the substrate net; at least one active unit inside |
+| `--string CELL` | a merged p-tap polygon with a hole that holds every resistor body; in every row, the west and east units have both heads on one net, which is the substrate net |
+| `--ring CELL[:KIND]` | every device of the cell inside the hole of one closed tap ring of the kind given: p (tap in p+ implant, the default), n, or nhv (n+ tap in n-well under the 5 V marker); on NPN units and resistors the line also counts the tied dummies |
+| `--switch-rings CELL` | each MOS device of the cell inside a closed p-tap ring of its own whose hole holds no other device (the trim ladder's switches) |
+| `--block CELL` | the block's eight ring cells found by name below it, each ring closed around its own devices on the block's merged geometry and holding none of another cell's; the NPN array's dummies whole on the block's nets, so a top-level wire that ties a dummy to an active unit's terminal or to an n-tap ring's net is a miss |
 
-It prints one `ok` or `MISS` line for each finding and exits 1 on any miss. A missing, truncated or non-GDS file, or a named cell that none of the files holds, exits 2.
+It prints one `ok` or `MISS` line for each finding and exits 1 on any miss. A missing, truncated or non-GDS file, or a named cell that none of the files holds, exits 2. `make check-structure` runs it on the built rings and on the block (`build/gds/brokaw.gds`), with every ring of the block named, and prints 41 `ok` lines on a clean build:
 
-    make check-structure
     .venv/bin/python -m refcells.checks.structure --array npn_array_ring \
-        --string res_string_ring --string trim_ladder_ring \
-        build/gds/npn_array_ring.gds build/gds/res_string_ring.gds build/gds/trim_ladder_ring.gds
+        --string res_string_ring --string trim_ladder_ring --string res_bias_ring --string res_null_ring \
+        --ring pfet_mirror_ring:nhv --ring comp_cap_ring:nhv --ring npn_startup_ring --ring trim_ladder_ring \
+        --switch-rings trim_ladder_ring --block brokaw \
+        build/gds/npn_array_ring.gds ... build/gds/npn_startup_ring.gds build/gds/brokaw.gds
 
-The check does not look at the ring's contacts or its net, at inner units of the NPN lattice (LVS covers those), at the PFET mirror's ring or at the switches' own guard rings in the ladder.
+A cell check runs on every file that holds the cell, so each ring is reported once on its own GDS and once inside the block. The check does not look at a ring's contacts or its net, or at inner units of the NPN lattice (LVS covers those), and in the block a dummy tied to a net that reaches no active unit and no n-tap ring (a trim gate, sb or cz) is not seen; LVS would catch it.
 
 ## Faults
 
 | fault | patch | caught by |
 |---|---|---|
-| guard_ring_deleted | the guard ring around the NPN array is not drawn | `make check-structure`, which prints "no closed guard ring around the NPN array" |
-| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 | spec:vref_untrimmed_low: in the patched copy the untrimmed Vref reads 0.993 to 0.996 V at the ten corner and supply points, the least at ff_hot and 3.6 V |
+| guard_ring_deleted | the guard ring around the NPN array is not drawn | `make check-structure`, which prints "no closed guard ring around the NPN array", on the array's own GDS and on the block's |
+| npn_ratio_4to1_vref | four of Q2's eight units become dummies in the NPN array's source, so the emitter ratio is 4:1 in its netlist and layout | spec:vref_untrimmed_low: in the patched copy the untrimmed Vref reads 0.993 to 0.996 V at the ten corner and supply points, the least at ff_hot and 3.6 V |
 | npn_ratio_4to1_tc | the same patch as npn_ratio_4to1_vref | spec:tc_trimmed: the mid-scale reading is about 170 mV low, the routine clamps the code at 0, and tc_ppm reads 449.7 to 453.4 ppm/C at the five corners |
-| r2_unit_removed | one of R2's three series units is taken out of the string in the design table (`r2_series_units` 2, order SBABRASB), so the schematic and any layout built from it follow | spec:tc_trimmed: vref falls by about 112 mV at mid-scale, the code clamps at 0, and tc_ppm reads 232.0 to 234.9 ppm/C at the five corners |
-| startup_disconnected | the start-up transistor's emitter is moved from vref to a net of its own in `xschem/brokaw.sch` | spec:startup: settle_us reads the remaining run time, 200.0 to 200.25 us, with the 1 us ramp at tt, ss_cold and sf_cold |
-| trim_switch_shorted | the bit-2 switch of the trim ladder leaves the schematic netlist and its segment's two nodes are joined | spec:trim_step: the largest step is 8.28 to 14.17 mV at all 20 points, because bit 2 changes nothing and the sweep steps back by three LSBs and falls by five at the carries into bits 3 and 4 |
+| r2_unit_removed | one of R2's three series units is taken out of the string in the design table (`r2_series_units` 2, order SBABRASB), so the string's netlist and layout, and the block built from them, follow | spec:tc_trimmed: vref falls by about 112 mV at mid-scale, the code clamps at 0, and tc_ppm reads 232.0 to 234.9 ppm/C at the five corners |
+| startup_disconnected | the start-up transistor's emitter is moved from vref to a net of its own in `xschem/brokaw.sch`; the layout is routed from the schematic's netlist, so the emitter's stub is left unrouted there too | spec:startup: settle_us reads the remaining run time, 200.0 to 200.25 us, with the 1 us ramp at tt, ss_cold and sf_cold |
+| trim_switch_shorted | in the trim ladder's generator, the bit-2 switch is neither drawn nor in the netlist, and its segment's two nodes become one net in both, joined by the segment's tracks and trunk; TRIM2 stays a port on a stub | spec:trim_step: the largest step is 8.28 to 14.17 mV at all 20 points, because bit 2 changes nothing and the sweep steps back by three LSBs and falls by five at the carries into bits 3 and 4 |
 
 The faults' figures are from the sign-off run of `.ci/run` on a clean clone of commit 918cfab, which caught all six. The [trim] table of the design table stays the nominal part's under every fault, as a tester's would.
 
-Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signoff/brokaw.toml` with `make views` as its build line, so the patched copy is rebuilt without a sign-off inside the sign-off.
+Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signoff/brokaw.toml` with `make views` as its build line, so the patched copy is rebuilt without a sign-off inside the sign-off. Every patch changes the netlist and the layout together through their sources, so each patched block still matches in LVS and is judged on its own extracted netlist, and the row named is what catches it.
 
 ## Commands
 
@@ -349,7 +379,7 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 |---|---|
 | `make` | `make views`, then `signoff run signoff/brokaw.toml` |
 | `make test` | `make views`, pytest, then the same sign-off run; this is what `.ci/run` calls |
-| `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds from source into `build/` the GDS of the 16 cells of `refcells/build.py` (the NPN array, mirror, string and ladder, and the block's res_bias, npn_startup, comp_cap and res_null, each bare and in its ring; the block itself has no layout yet), their netlists and symbols, the block's netlist and symbol from `xschem/brokaw.sch`, and the six bench decks, and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
+| `make views` | makes `.venv` where it is missing or older than `pyproject.toml`, then builds from source into `build/` the GDS of the 16 cells of `refcells/build.py` (the NPN array, mirror, string and ladder, and the block's res_bias, npn_startup, comp_cap and res_null, each bare and in its ring), their netlists and symbols, the block's netlist and symbol from `xschem/brokaw.sch`, the block's layout (`build/gds/brokaw.gds`) routed from that netlist, and the seven bench decks, and runs nothing else, so a fault's build line never starts a sign-off inside the sign-off |
 | `make venv` | only the venv step |
 | `make symbols` | copies the built xschem symbols to `xschem/cells/`, where the sign-off's rebuilt check compares them |
 | `make hand` | runs the hand analysis, the ngspice probe of the core and the block's operating point with its start-up branch, and writes `doc/hand_analysis.md` |
@@ -358,7 +388,9 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 | `make mc SAMPLES=300` | runs the trim, trimsweep and tempsweep benches over more mismatch samples than CI through `signoff sim` (`JOBS` cores, all by default) and writes the least, median and worst of each row, with the seed of the worst, to `build/mc/table.md` and `table.csv` |
 | `.venv/bin/python -m refcells.brokaw.trimtable` | runs the trim deck on the typical part (tt, 3.3 V) and writes the `[trim]` section of the design table: the target and the 27 C value of every code |
 | `.venv/bin/python -m refcells.trim READING SUPPLY` | the tester's trim routine: the code for one 27 C reading of vref at mid-scale, with the error expected after trim |
-| `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on the built NPN array, resistor string and trim ladder in their rings |
+| `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on every built ring and on the block |
+| `.venv/bin/python -m refcells.brokaw.layout build/netlist/brokaw.spice build/tcl/brokaw.tcl` | writes the block's Magic Tcl from its schematic netlist (`make views` runs it) and prints the floorplan and the pairs' lengths |
+| `.venv/bin/python -m refcells.picture GDS PNG --cell NAME` | renders a cell of a built GDS to a PNG of at most 400 kB in the kit's layer colours, with the commit in its caption and text chunks |
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. While rows of `signoff/pending` are open, the run ends with SIGNOFF OPEN, which is not a sign-off.
 
