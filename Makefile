@@ -145,8 +145,8 @@ JOBS ?= $(shell nproc)
 mc: views
 	@mkdir -p $(BUILD)/mc
 	@for bench in $(MC_BENCHES); do \
-		echo "signoff sim signoff/brokaw.toml $$bench --schematic --samples $(SAMPLES) -j $(JOBS)"; \
-		signoff sim signoff/brokaw.toml $$bench --schematic --samples $(SAMPLES) -j $(JOBS) \
+		echo "signoff sim signoff/brokaw.toml $$bench --samples $(SAMPLES) -j $(JOBS)"; \
+		signoff sim signoff/brokaw.toml $$bench --samples $(SAMPLES) -j $(JOBS) \
 			--out $(BUILD)/mc/brokaw.sim.$$bench > $(BUILD)/mc/$$bench.txt 2>&1; \
 		status=$$?; tail -n 12 $(BUILD)/mc/$$bench.txt; [ $$status -le 1 ] || exit $$status; \
 	done

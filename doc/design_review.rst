@@ -256,9 +256,9 @@ covering run exists and passes.
        npn_ratio_4to1 entries, r2_unit_removed, startup_disconnected and
        trim_switch_shorted), each of which rebuilds its patched copy with
        ``make views``, block layout included, and no sign-off. The sign-off
-       run of ``.ci/run`` on a clean clone of commit f9a83fb, held to 2
-       cores, catches all six on the extracted block (see the README's CI
-       time).
+       runs of ``.ci/run`` on a clean clone of commit f9a83fb, held to 2
+       cores, and of ``signoff run signoff/brokaw.toml`` on commit 8945d17
+       catch all six on the extracted block, the first in 525 s.
    * - 13
      - The TC faults and the pre-layout Monte Carlo were scheduled before
        their bench.
@@ -331,9 +331,9 @@ covering run exists and passes.
        the start-up fault's schematic edit leaves the emitter unrouted in the
        layout too, and the trim_switch_shorted patch now takes the bit-2
        switch out of the ladder's layout as well as its netlist. In the
-       sign-off run of ``.ci/run`` on a clean clone of commit f9a83fb every
-       row is judged on the extracted block, drc, lvs and pex pass on it,
-       and all six faults are caught there.
+       sign-off run on commit 8945d17 every row is judged on the extracted
+       block, drc, lvs and pex pass on it, every binding row but
+       model_tracking is met, and all six faults are caught there.
    * - 18
      - Nothing checked that the trim deck really steps temperature.
      - medium

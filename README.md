@@ -9,12 +9,13 @@ On first use both commands make `.venv` with `python3.11`, called by that name, 
 
 refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives.
 
-The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, last line SIGNOFF OPEN, so nothing is signed off; see CI time):
+The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17 (last line SIGNOFF OPEN, so nothing is signed off; see CI time for the clean-clone runs):
 
-- The block exists as a schematic only. It has no layout, so no row is judged on an extracted netlist, and every binding row stays on `signoff/pending`.
-- On the schematic, every binding row but model_tracking is met at every corner, and the Monte Carlo rows tc_trimmed_mc, trim_range_mc and trim_step_mc are met over the 40 samples (see Figures). The part is trimmed at 27 C by the one-point routine in `refcells/trim.py`, and the trim bench reads the trimmed TC at 13.4 to 15.4 ppm/C at the corners.
+- The block has a layout (Block layout), drawn from the schematic's netlist, and it is clean in drc, lvs and pex (`brokaw`: 217 devices and 10 ports match). Every row is judged on its extracted netlist.
+- On the extracted block, every binding row but model_tracking is met at every corner, and the Monte Carlo rows tc_trimmed_mc, trim_range_mc and trim_step_mc are met over the 40 samples (see Figures). The part is trimmed at 27 C by the one-point routine in `refcells/trim.py`, and the trim bench reads the trimmed TC at 13.4 to 15.4 ppm/C at the corners. All six faults are caught on the extracted block.
 - model_tracking is not measured, because the Verilog-A model is not written.
-- The nine cells that the block places, and the NPN array bare, pass drc, lvs and pex (9 of 9 items each). Those checks leave out what the run's notes say: the antenna rules are not run, the density rules are not run (they run only on cells marked for them, and none is), and the extraction holds capacitances only, with no wire resistance.
+- The nine cells that the block places, the NPN array bare and the block pass drc, lvs and pex (10 of 10 items each). Those checks leave out what the run's notes say: the antenna rules are not run, the density rules are not run (they run only on cells marked for them, and none is), and the extraction holds capacitances only, with no wire resistance.
+- The block is 387.39 x 203.44 um (78,809 um2), which misses the stretch row area (40,000 um2).
 
 ## Primitives
 
@@ -148,7 +149,7 @@ The resistor string and the trim ladder share the bottom row, with the string at
 
 ## Placing the block
 
-This section is for a designer who places `brokaw` in a larger circuit. The block is a schematic today (no layout), and every figure below is from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN). Where a figure depends on the resistors, note that ngspice applies no temperature coefficient to res_xhigh_po with the combined library, so a unit reads the same from -40 to 125 C.
+This section is for a designer who places `brokaw` in a larger circuit. Its pins are on the edges of the layout (Block layout): the signal pins on metal 2 at the north edge and vdd and vss on metal 3 at the south edge. The figures below are from the schematic, in the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN), before the block had a layout; the extracted block's worst figure of each row is in Figures. Against the schematic, the extracted block's worst settling time is 14.87 against 13.84 us, its worst rejection at 1 kHz 47.14 against 47.6 dB, its worst phase margin 48.55 against 50.6 degrees and its worst output impedance 423 against 421 ohm, and its DC rows agree to the digits given here. Where a figure depends on the resistors, note that ngspice applies no temperature coefficient to res_xhigh_po with the combined library, so a unit reads the same from -40 to 125 C.
 
 The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 to 125 C, the specification's. Every bench holds the trim inputs, vdd and vss at ideal sources, and loads vref with 2 pF (the loop bench with 0 and 10 pF).
 
@@ -185,15 +186,17 @@ The loop is broken at the core's bases. The loop bench finds them by connectivit
 | bench | kind | prints | rows | runs in the sign-off | time of one run |
 |---|---|---|---|---|---|
 | tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 1.2 s |
-| psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 0.7 s |
-| loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 0.8 s |
-| startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 4.0 s (1 us ramp) |
-| linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 11.0 s |
-| loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 9.4 s |
-| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 6.4 s |
-| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code in two DC sweeps of temperature out from 27 C, to -40 C in 8.375 C steps and to 125 C in 12.25 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 20.1 s |
+| psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 0.5 s |
+| loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 0.6 s |
+| startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.5 s (1 us ramp) |
+| linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 8.6 s |
+| loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 9.0 s |
+| trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 5.6 s |
+| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code in two DC sweeps of temperature out from 27 C, to -40 C in 8.375 C steps and to 125 C in 12.25 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 19.3 s |
 
-The times are single ngspice runs at tt on the extracted block, each on one idle thread of this machine with ngspice set up as the sign-off sets it, with the kit's library loading included, rerun from the run folders of the sign-off run of `.ci/run` on a clean clone of commit f9a83fb. The loop bench's time is its command's, with its two ngspice runs.
+The times are single ngspice runs at tt on the extracted block, each on one idle thread of this machine with ngspice set up as the sign-off sets it, with the kit's library loading included, rerun from the run folders of the sign-off run on commit 8945d17. The loop bench's time is its command's, with its one ngspice run.
+
+The per-corner tables of the start-up, step and trim-code sweep benches below are the schematic's, from the sign-off run of `.ci/run` on a clean clone of commit 918cfab, before the block had a layout. The trim bench's table and Figures are the extracted block's.
 
 ### Start-up
 
@@ -259,58 +262,60 @@ The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the readin
 
 | corner | code | tc_ppm | error_mv | margin_mv | bow_pct | points solved again |
 |---|---|---|---|---|---|---|
-| tt | 16 | 13.50 | -0.108 | 32.3 | 0.223 | 3 |
-| ss_cold | 17 | 15.35 | -1.068 | 31.1 | 0.253 | 16 |
-| ff_hot | 16 | 13.44 | -0.912 | 33.2 | 0.222 | 42 |
-| fs_hot | 16 | 13.57 | -0.711 | 32.9 | 0.224 | 10 |
-| sf_cold | 16 | 13.56 | +0.646 | 31.6 | 0.224 | 12 |
+| tt | 16 | 13.49 | -0.108 | 32.3 | 0.223 | 12 |
+| ss_cold | 17 | 15.42 | -1.068 | 31.1 | 0.254 | 19 |
+| ff_hot | 16 | 13.43 | -0.912 | 33.2 | 0.222 | 13 |
+| fs_hot | 16 | 13.55 | -0.711 | 32.9 | 0.224 | 7 |
+| sf_cold | 16 | 13.57 | +0.646 | 31.6 | 0.224 | 8 |
 
-The figures at the five corners come from the sign-off run of `.ci/run` on a clean clone of commit 918cfab.
+The figures at the five corners are the extracted block's, from the sign-off run on commit 8945d17. On the schematic (the sign-off run of commit 918cfab, with the 5 C grid) the same corners read 13.44 to 15.35 ppm/C with the same codes, errors and margins.
 
-Over the 40 mismatch samples at tt the mid-scale reading has a mean of 1.21786 V and a sigma of 8.00 mV (hand analysis 7.74 mV), so three sigma is 24.0 mV, against a target that lies 32.3 mV inside the lower end of the 27 C range and 34.2 mV inside the upper end. The samples pick codes 6 to 23, read tc_ppm of 13.84 to 21.13 (sample 16) and margin_mv of 12.01 to 32.59 (sample 31), and land within -1.26 to +1.07 mV of the target. These figures depend on resistors with no temperature coefficient, which is how ngspice treats res_xhigh_po with the combined library. The bow of the nominal part, 0.223% at tt, misses the stretch row curvature_bow (0.18%), because a first-order Brokaw cell keeps the curvature of VBE.
+Over the 40 mismatch samples at tt on the extracted block the mid-scale reading has a mean of 1.21684 V and a sigma of 8.80 mV (hand analysis 7.74 mV), so three sigma is 26.4 mV, against a target that lies 32.3 mV inside the lower end of the 27 C range and 34.2 mV inside the upper end. The samples pick codes 7 to 23, read tc_ppm of 13.91 to 25.57 (sample 1) and margin_mv of 14.67 (sample 37) to 32.71, and land within -1.30 to +1.05 mV of the target; no point stayed false, and a sample solved at most 34 points again. The extracted block's devices come in another order than the schematic's, so a seed draws another mismatch there, and the 40 samples are not those of the schematic's runs (8.00 mV of sigma, 21.13 ppm/C at worst). These figures depend on resistors with no temperature coefficient, which is how ngspice treats res_xhigh_po with the combined library. The bow of the nominal part, 0.223% at tt, misses the stretch row curvature_bow (0.18%), because a first-order Brokaw cell keeps the curvature of VBE.
 
 ### Figures
 
-Figures on the schematic, from the sign-off run of `.ci/run` on a clean clone of commit 918cfab (`signoff run signoff/brokaw.toml`, SIGNOFF OPEN):
+Figures on the extracted block, from the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17 (SIGNOFF OPEN), whose rows are those of the clean-clone run of `.ci/run` on the same sources (CI time):
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
 | vref_untrimmed_low | at least 1.17 V | 1.2144 V | ff_hot, 3.6 V | 1.2144 to 1.2162 V |
 | vref_untrimmed_high | at most 1.27 V | 1.2191 V | ss_cold, 2.7 V | 1.2171 to 1.2191 V |
-| tc_trimmed | at most 50 ppm/C | 15.35 ppm/C | ss_cold | 13.45 to 15.35 ppm/C |
-| tc_trimmed_mc | at most 50 ppm/C | 21.13 ppm/C | tt sample 16 | 13.84 to 21.13 ppm/C, 40 samples |
-| trim_step | at most 4 mV | 2.841 mV | ff_hot, 125 C, 3.6 V | 1.659 to 2.841 mV |
-| trim_step_mc | at most 4 mV | 3.668 mV | tt sample 30, 125 C, 3.6 V | 2.760 to 3.668 mV, 40 samples |
+| tc_trimmed | at most 50 ppm/C | 15.42 ppm/C | ss_cold | 13.43 to 15.42 ppm/C |
+| tc_trimmed_mc | at most 50 ppm/C | 25.57 ppm/C | tt sample 1 | 13.91 to 25.57 ppm/C, 40 samples |
+| trim_step | at most 4 mV | 2.837 mV | ff_hot, 125 C, 3.6 V | 1.659 to 2.837 mV |
+| trim_step_mc | at most 4 mV | 3.609 mV | tt sample 31, 125 C, 3.6 V | 2.834 to 3.609 mV, 40 samples |
 | trim_range | at least 0 mV | 31.06 mV | ss_cold | 31.06 to 33.19 mV |
-| trim_range_mc | at least 0 mV | 12.01 mV | tt sample 31 | 12.01 to 32.59 mV, 40 samples |
+| trim_range_mc | at least 0 mV | 14.67 mV | tt sample 37 | 14.67 to 32.71 mV, 40 samples |
 | supply_current | at most 60 uA | 32.4 uA | fs_hot | 24.1 to 32.4 uA |
-| psrr_1k | at least 45 dB | 47.6 dB | ss_cold, -40 C, 3.6 V | 47.6 to 52.3 dB |
-| startup | at most 100 us | 13.84 us | ss_cold, 1 us ramp | 0 to 13.84 us |
+| psrr_1k | at least 45 dB | 47.14 dB | ss_cold, -40 C, 3.6 V | 47.14 to 51.77 dB |
+| startup | at most 100 us | 14.87 us | ss_cold, 1 us ramp | 0 to 14.87 us |
+| model_tracking | at most 2 mV | not measured | | the Verilog-A model is not written; pending |
 | line_regulation (stretch) | at most 1 mV/V | 0.276 mV/V | sf_cold | 0.140 to 0.276 mV/V |
-| trim_monotonic (stretch) | at least 0.5 mV | 1.656 mV | ss_cold | 1.656 to 2.832 mV |
-| loop_phase_margin (stretch) | at least 45 deg | 50.6 deg | fs_hot, 10 pF | 50.6 to 89.8 deg |
+| trim_monotonic (stretch) | at least 0.5 mV | 1.656 mV | ss_cold | 1.656 to 2.830 mV |
+| loop_phase_margin (stretch) | at least 45 deg | 48.55 deg | fs_hot, 10 pF | 48.55 to 87.40 deg |
 | curvature_bow (stretch) | at most 0.18% | 0.223%, missed | tt | tt only |
-| output_impedance (stretch) | at most 10 ohm | 421 ohm, missed | sf_cold | 384 to 421 ohm |
+| output_impedance (stretch) | at most 10 ohm | 423 ohm, missed | sf_cold | 385 to 423 ohm |
 | bias_load_step (stretch) | at most 1% | 7.51%, missed | ss_cold | 3.80 to 7.51% |
-| vref_untrimmed_low_mc, _high_mc (stretch) | 1.17 to 1.27 V | 1.1886 and 1.2341 V | tt samples 31 and 10 | 40 samples |
+| area (stretch) | at most 40,000 um2 | 78,809 um2, missed | the block's bounding box | |
+| vref_untrimmed_low_mc, _high_mc (stretch) | 1.17 to 1.27 V | 1.1899 and 1.2332 V | tt samples 37 and 8 | 40 samples |
 
-The rows stay on `signoff/pending` until the layout is built and they are met on the extracted netlist. The curvature bow, the output impedance and the bias load step are stretch rows and listed misses.
+Every binding row but model_tracking is met, so only model_tracking's row of the specification stays on `signoff/pending`. The curvature bow, the output impedance, the bias load step and the area are stretch rows and listed misses. On the schematic (the sign-off run of `.ci/run` on a clean clone of commit 918cfab) the worst figures were the same in the DC rows, with 47.6 dB of rejection, 13.84 us of settling, 50.6 degrees of phase margin and, over the schematic's own 40 samples, 21.13 ppm/C, 3.668 mV and 12.01 mV.
 
 pytest checks each figure that the sign-off takes from these benches against a second reading: the temperature sweep's six figures recomputed from its own table (tc_ppm within 1e-5 ppm/C) and three of its points against plain operating points within 0.05 mV, psrr_1k_db against 20 log of vdd's over vref's AC magnitude in the same run, with a case of worse rejection reading lower, the loop bench's Tian reading against two-pole cases whose margins of 60.25 and 30.13 degrees are known by hand (within 2 degrees), and the compensation study's capacitance against Cox W L from the model file's oxide (within 10%). The start-up post script reads four synthetic waveforms in `tests/cases/` with hand values (a rise with no overshoot, 16.62 us; an overshoot that re-enters late, 54.38 us; a vref that enters, leaves and never returns, 249.18 us; one that settles before the crossing, 0), and the deck at tt is read a second time from its own waveform to the nearest time step. The line-step and load-step plateaus at tt agree with operating points of the block within 10 uV and 0.1%, and the trim sweep at tt agrees with plain operating points at codes 0, 1, 15, 16 and 31 within 0.05 mV. For the trim bench (`tests/test_trim_bench.py`), the routine, tc_ppm, bow_pct, error_mv and margin_mv are recomputed by hand from the bench's own table at tt, ss_cold and ff_hot; the picked code at tt equals the code whose vref lies nearest the target in a trim sweep at 27 C, and the two runs' 27 C values agree within 0.05 mV; the mid-scale curve equals tempsweep's at -40, 27 and 125 C within 0.05 mV at ss_cold and ff_hot; the design table's constants agree with a fresh run within 0.05 mV (each code) and 0.1 mV (the target); and the 4:1 copy at ff_hot exits cleanly with tc_ppm over 50. `tests/test_trim_routine.py` holds the routine to hand-made readings in an exact binary table (codes 0, 11, 16, 19 and 31, one step past each end, a reading half a step between two codes, which goes to the lower code, and readings that are missing, garbled, not finite or outside 0 V to the supply, which stop), and the post script to written tables with hand figures and planted false points. `tests/test_mc.py` holds the Monte Carlo table to hand cases, with the worst sample placed first and last.
 
 ## Monte Carlo
 
-The 40-sample rows run in every sign-off with the seeds 1 to 40 at tt, each sample one ngspice run that keeps its mismatch draw through every reset of the deck. `make mc SAMPLES=300` runs the trim, trimsweep and tempsweep benches with more samples through `signoff sim` and writes the least, median and worst of each Monte Carlo row, with the seed of the worst, to `build/mc/table.md` (`refcells/mc.py`). It is not a sign-off, and a miss in it gates nothing. The run below is `make mc SAMPLES=300 JOBS=6` on commit 117b923, which took 65 minutes on six threads; commit 918cfab, which the sign-off figures come from, changes only how the trim deck finds the next point to solve again (the same point, found with fewer checks) and counts kept points among those solved again; the 261 row values that both runs hold (the corners and the 40 samples of the sign-off on 918cfab) are equal.
+The 40-sample rows run in every sign-off with the seeds 1 to 40 at tt, each sample one ngspice run that keeps its mismatch draw through every reset of the deck. `make mc SAMPLES=300` runs the trim, trimsweep and tempsweep benches on the extracted block with more samples through `signoff sim` and writes the least, median and worst of each Monte Carlo row, with the seed of the worst, to `build/mc/table.md` (`refcells/mc.py`). It is not a sign-off, and a miss in it gates nothing. The run below is `make mc SAMPLES=300 JOBS=6` on the sources of commit 8945d17 with `make mc` taking the extracted block (the Makefile change of the commit after it), which took 23 minutes on six threads.
 
 | row | where | samples | least | median | worst | seed of the worst | limit |
 |---|---|---|---|---|---|---|---|
-| tc_trimmed_mc | tt | 300 | 12.88 ppm/C | 16.66 ppm/C | 29.35 ppm/C | 192 | at most 50 ppm/C |
-| trim_range_mc | tt | 300 | 10.49 mV | 28.29 mV | 10.49 mV | 262 | at least 0 mV |
-| trim_step_mc | tt, 125 C, 3.6 V | 300 | 2.742 mV | 3.004 mV | 3.694 mV | 242 | at most 4 mV |
-| vref_untrimmed_low_mc (stretch) | tt | 300 | 1.1876 V | 1.2130 V | 1.1876 V | 170 | at least 1.17 V |
-| vref_untrimmed_high_mc (stretch) | tt | 300 | 1.1965 V | 1.2165 V | 1.2445 V | 262 | at most 1.27 V |
+| tc_trimmed_mc | tt | 300 | 12.84 ppm/C | 16.81 ppm/C | 28.47 ppm/C | 170 | at most 50 ppm/C |
+| trim_range_mc | tt | 300 | 8.46 mV | 28.04 mV | 8.46 mV | 256 | at least 0 mV |
+| trim_step_mc | tt, 125 C, 3.6 V | 300 | 2.805 mV | 3.014 mV | 3.609 mV | 31 | at most 4 mV |
+| vref_untrimmed_low_mc (stretch) | tt | 300 | 1.1851 V | 1.2145 V | 1.1851 V | 256 | at least 1.17 V |
+| vref_untrimmed_high_mc (stretch) | tt | 300 | 1.1955 V | 1.2183 V | 1.2427 V | 260 | at most 1.27 V |
 
-No sample missed a limit, and no point of the 300 trim, trimsweep and tempsweep runs stayed false. In the 40 samples of the sign-off the worst are tc_trimmed_mc 21.13 ppm/C (sample 16), trim_range_mc 12.01 mV (sample 31) and trim_step_mc 3.668 mV (sample 30) (see Figures). The mid-scale reading at 27 C has a sigma of 7.89 mV over the 300 samples and 8.00 mV over the 40, beside the hand analysis's 7.74 mV, so three sigma is 24 mV against a target that lies 32.3 mV inside the lower end of the trim range at 27 C and 34.2 mV inside the upper end.
+No sample missed a limit, no run was voided, and no point of the 300 trim, trimsweep and tempsweep runs stayed false. In the 40 samples of the sign-off on the extracted block the worst are tc_trimmed_mc 25.57 ppm/C (sample 1), trim_range_mc 14.67 mV (sample 37) and trim_step_mc 3.609 mV (sample 31) (see Figures). The mid-scale reading at 27 C has a sigma of 7.65 mV over the 300 samples and 8.80 mV over the 40, beside the hand analysis's 7.74 mV, so three sigma is 23 to 26 mV against a target that lies 32.3 mV inside the lower end of the trim range at 27 C and 34.2 mV inside the upper end. Seed 256, whose target lies least inside the range (8.46 mV), is also the sample whose untrimmed vref falls lowest over temperature (1.1851 V). Before the layout, `make mc SAMPLES=300 JOBS=6` on the schematic (commit 117b923) read at worst 29.35 ppm/C (seed 192), 10.49 mV (seed 262) and 3.694 mV (seed 242); the extracted block draws other mismatch from the same seeds, because its devices come in another order.
 
 ## Listed misses
 
@@ -319,11 +324,11 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | miss | where | state |
 |---|---|---|
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
-| output impedance 384 to 421 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the schematic |
-| the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the schematic; the mirror's outputs have no cascode |
+| output impedance 385 to 423 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the extracted block (384 to 421 ohm on the schematic) |
+| the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the extracted block and the schematic alike; the mirror's outputs have no cascode |
 | three sigma of ladder mismatch takes the major carry at tt and 125 C to 3.85 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md`, Trim | hand analysis; one sigma reaches 3.16 mV. The 40 samples of trim_step_mc read up to 3.67 mV (see Figures) |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
-| the nominal part's bow is 0.223% at tt against 0.18% | stretch row curvature_bow | missed on the schematic; the cell has no curvature correction |
+| the nominal part's bow is 0.223% at tt against 0.18% | stretch row curvature_bow | missed on the extracted block and the schematic alike; the cell has no curvature correction |
 | a point on which the power-up from zero and one other method land alike is kept even off its neighbours' line | the three benches' operating-point ladder | a false solution that a power-up from zero also reaches would stand; none was seen in the 300-sample runs, and `tests/test_benches.py` and `tests/test_trimsweep.py` plant such a point to show the rule |
 | the step benches centre their settling band on the end of the following plateau, so a drift over a whole plateau would not show in settle_us | `refcells/brokaw/steps.py` | the plateaus are compared with operating points at tt only |
 | one of Q2's eight units removed (7:1), from a review's draw of 8 faults | no binding row | untrimmed vref reads 1.1788 to 1.1959 V, inside 1.17 to 1.27 V. The trim absorbs it: one run of the trim deck on the block's netlists with that unit made a dummy, at tt (`tests/test_trim_bench.py`'s helper, not a sign-off), reads 1.1861 V at mid-scale, picks code 1 and gives 17.6 ppm/C, an error of -1.64 mV and a range margin of 0.37 mV, all inside their rows. The routine expected +0.44 mV, because the fault's code table differs from the nominal one |
@@ -334,7 +339,7 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | the block is 78,809 um2 against the 40,000 um2 of the stretch row area | `refcells/brokaw/layout.py` | the mirror's single row of 40 fingers is 359 um long and sets the width, and the rows below it are only partly filled; folding the mirror into two rows would halve the width, and the common-centroid pattern would have to be redone for it |
 | a dummy of the NPN array tied by a top-level wire to a net that reaches no active unit and no n-tap ring (a trim gate, sb or cz) is not seen by the structure check | `refcells/checks/structure.py` | LVS of the block would fail on such a wire |
 | the loop bench finds the core's bases on nets named vref, c1 and c2; an extraction with wire resistance (`parasitics = "rc"`) would split vref into pieces and stop the bench with an error | `refcells/brokaw/loop_bench.py` | the block is extracted with capacitances only |
-| the DC temperature sweeps on the extracted block fall onto false points (vref near -6 V) more often than on the schematic, 8 points solved again at tt against 3 | `xschem/tb_trim.sch` | every such point is solved again and found; none stayed false in the sign-off |
+| the trim deck's DC temperature sweeps on the extracted block fall onto false points (vref as far off as -33 V) at every corner, 7 to 19 points solved again a corner and up to 34 a sample | `xschem/tb_trim.sch` | every such point is solved again and none stayed false in the sign-off run on commit 8945d17. At tt sample 11 of the clean-clone run of commit f9a83fb, the transient from the operating point of a false point (-1.57 V) stopped on a time step too small and voided the run; the transient now runs only from a point inside 0 V to the supply, which the sample's deck passed when run again, but no pytest case holds that point |
 
 ## Structure check
 
@@ -385,7 +390,7 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 | `make hand` | runs the hand analysis, the ngspice probe of the core and the block's operating point with its start-up branch, and writes `doc/hand_analysis.md` |
 | `signoff sim signoff/brokaw.toml BENCH --schematic --corner C` | prints one bench's figures at one corner on the schematic, while designing; it is not a sign-off |
 | `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md` | runs the compensation study and writes `doc/compensation.md` |
-| `make mc SAMPLES=300` | runs the trim, trimsweep and tempsweep benches over more mismatch samples than CI through `signoff sim` (`JOBS` cores, all by default) and writes the least, median and worst of each row, with the seed of the worst, to `build/mc/table.md` and `table.csv` |
+| `make mc SAMPLES=300` | runs the trim, trimsweep and tempsweep benches on the extracted block over more mismatch samples than CI through `signoff sim` (`JOBS` cores, all by default) and writes the least, median and worst of each row, with the seed of the worst, to `build/mc/table.md` and `table.csv` |
 | `.venv/bin/python -m refcells.brokaw.trimtable` | runs the trim deck on the typical part (tt, 3.3 V) and writes the `[trim]` section of the design table: the target and the 27 C value of every code |
 | `.venv/bin/python -m refcells.trim READING SUPPLY` | the tester's trim routine: the code for one 27 C reading of vref at mid-scale, with the error expected after trim |
 | `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on every built ring and on the block |
@@ -406,7 +411,7 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 | ngspice 45 | simulation |
 | xschem 3.4 | symbols and schematics |
 | sky130A under `PDK_ROOT` (default `/opt/pdk`) | the process kit |
-| Python 3.11, as `python3.11` | the `refcells` package; numpy, scipy, matplotlib and pytest are pinned in `pyproject.toml`. It is called by name because plain `python3` on a fresh Debian 13 is 3.13, which the package refuses. `make` stops with a clear error when `python3.11` is missing or is another version. |
+| Python 3.11, as `python3.11` | the `refcells` package; numpy, scipy, matplotlib, klayout, pillow and pytest are pinned in `pyproject.toml`. It is called by name because plain `python3` on a fresh Debian 13 is 3.13, which the package refuses. `make` stops with a clear error when `python3.11` is missing or is another version. |
 
 `.ci/run` installs make where it is missing, and python3.11 from Debian's packages where it is missing. Debian 13's archive has no python3.11, so there it is taken from Debian 12's archive, pinned at a low priority. Debian 12's python3.11-venv cannot be installed on Debian 13, so where ensurepip is missing the Makefile makes the venv without pip and installs pip from Debian's own pip wheel (python3-pip-whl). `.ci/run` then calls `make test` and works with an empty HOME.
 
