@@ -34,21 +34,21 @@ def test_reads_the_schematic():
     assert schematic.instances["xarray"].nets == ["c1", "vref", "e1", "c2", "vref", "e2", "vss"]
 
 
-def test_missing_and_garbled_netlists_fail(tmp_path):
+def test_missing_netlist_fails(tmp_path):
     with pytest.raises(LayoutError, match="no such netlist"):
         read_schematic(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing here\nr1 a b 1k\n", "no subcircuit brokaw"),
+    (".subckt brokaw vdd vss\nxarray npn_array_ring\n.ends\n", "has no nets"),
+    (".subckt brokaw vdd vss\nxarray a b c npn_array_ring\n", "no .ends"),
+    (".subckt brokaw vdd vss\nr1 a b 1k\n.ends\n", "unexpected line"),
+])
+def test_garbled_netlists_fail(tmp_path, text, message):
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text("* nothing here\nr1 a b 1k\n")
-    with pytest.raises(LayoutError, match="no subcircuit brokaw"):
-        read_schematic(garbled)
-    garbled.write_text(".subckt brokaw vdd vss\nxarray npn_array_ring\n.ends\n")
-    with pytest.raises(LayoutError, match="has no nets"):
-        read_schematic(garbled)
-    garbled.write_text(".subckt brokaw vdd vss\nxarray a b c npn_array_ring\n")
-    with pytest.raises(LayoutError, match="no .ends"):
-        read_schematic(garbled)
-    garbled.write_text(".subckt brokaw vdd vss\nr1 a b 1k\n.ends\n")
-    with pytest.raises(LayoutError, match="unexpected line"):
+    garbled.write_text(text)
+    with pytest.raises(LayoutError, match=message):
         read_schematic(garbled)
 
 

@@ -12,7 +12,6 @@ rings' own nets are tapped on their north sides.
 """
 
 import argparse
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -86,6 +85,7 @@ class Channel:
     bottom: int
     tracks: dict = field(default_factory=dict)
     rails: dict = field(default_factory=dict)
+    pair_base: int = 0
     top: int = 0
 
 
@@ -246,7 +246,6 @@ class Router:
             y += TRACK_PITCH
         channel.pair_base = y
         y += PAIR_STRIDE * len(PAIRS) * any(upper_row(instances) == index for _, instances in PAIRS)
-        channel.rail_base = y
         for net in POWER[::-1]:
             if net in power:
                 channel.rails[net] = y + RAIL_WIDTH // 2

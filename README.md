@@ -417,22 +417,20 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit 918cfab with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-25, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, and PDK_ROOT set to `/opt/pdk`. `make mc SAMPLES=300 JOBS=6` ran on the machine at the same time, so the other six cores were busy and the times are longer than on an idle machine. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed.
+The times below come from `.ci/run` on a clean clone of commit 66f2cb0 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-26, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, and PDK_ROOT set to `/opt/pdk`. Another `.ci/run` ran on two other cores of the machine at the same time. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed. The run ended with SIGNOFF OPEN and exit 0.
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 20 s |
-| build (Tcl, netlists and symbols, Magic to GDS, then xschem for the block and seven benches) | 9 s |
-| pytest (758 tests and one listed miss; the trim bench's decks at three corners with a trim sweep, two temperature sweeps and the 4:1 copy take about three minutes of it) | 284 s |
-| sign-off drc, lvs and pex, nine cells | 20, 16 and 16 s |
-| sign-off spec on the schematic: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples) | 1396 s |
-| sign-off faults: the six entries (copy, build, then the structure check or 10 tempsweep, 15 startup, 20 trimsweep and twice 5 trim runs) | 822 s |
+| installs (venv and the pinned packages) | 16 s |
+| build (Tcl, netlists and symbols, Magic to GDS for the 16 cells and the block, then xschem for the block and seven benches) | 8 s |
+| pytest (953 tests and one listed miss) | 206 s |
+| sign-off drc, lvs and pex, nine cells and the block | 25, 17 and 16 s |
+| sign-off spec on the extracted block: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples) | 854 s |
+| sign-off faults: the six entries (copy, patch, `make views` with the block's layout, then the structure check, or extraction of the patched block and 10 tempsweep, 15 startup, 20 trimsweep or 5 trim runs) | 524 s |
 | sign-off lock and rebuilt | under 1 s |
-| whole `.ci/run` | 42 min 13 s |
+| whole `.ci/run` | 26 min 50 s |
 
-The trim runs dominate: on one idle thread (`taskset -c 7`, after `make mc` had ended) the tt deck of this sign-off took 42.7 s for the trim bench, 6.7 s for the trim-code sweep and 2.2 s for the temperature sweep, and a mismatch sample or a fault copy with many points to solve again takes longer (sample 40, 61 points solved again, 51 s). The 60-minute limit of CI holds with this margin on the schematic; the block's layout will add its extracted netlist to every row, so the trim bench's time must come down before that step (a 10 C grid in place of 5 C would roughly halve its sweeps).
-
-A run of commit 89f0796, before the trim deck checked only the neighbours of each point solved again, took 54 min 30 s under the same conditions, with the spec check at 1634 s and the faults at 1266 s.
+The trim runs still dominate the spec check, at 19.3 s a run at tt on one idle thread (Benches). Until the layout's issue the trim deck solved each code's 27 C point and each of its two temperature sweeps after a reset, on a 5 C grid, and took 60 s a run on the extracted block; on the schematic that deck had taken 42.7 s, and `.ci/run` on a clean clone of commit 918cfab 42 min 13 s beside `make mc`. On the extracted block a temperature point costs about 15 ms and a reset, which reloads the kit's models, about 0.45 s (from the two decks' times and counts), so the deck now shares one loaded circuit between codes and takes 17 temperatures (Trim routine and trim bench).
 
 ## Documents
 
