@@ -91,14 +91,15 @@ def psrr(tmp_path_factory):
 
 def test_tempsweep_prints_every_figure(tempsweep):
     figures, _ = tempsweep
-    for name in ("vref_min_v", "vref_max_v", "vref_27_v", "tc_ppm", "idd_max_ua", "ibias_27_ua"):
-        assert math.isfinite(figures[name]), name
+    assert list(figures) == list(tempsweep_post.FAILING)
+    for name, value in figures.items():
+        assert math.isfinite(value), name
 
 
 def test_figures_by_hand_from_the_swept_values(tempsweep):
     figures, folder = tempsweep
     data = table(folder / "tempsweep.txt")
-    temps, vref, idd, ibias, state = data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4]
+    temps, vref, idd, ibias, ibias_b, state = (data[:, column] for column in range(6))
     assert temps[0] == -40 and temps[-1] == 125 and len(temps) == 34
     assert not state.any()
     at_27 = np.interp(27.0, temps, vref)
@@ -109,10 +110,14 @@ def test_figures_by_hand_from_the_swept_values(tempsweep):
     assert figures["vref_27_v"] == pytest.approx(at_27, abs=1e-6)
     assert figures["idd_max_ua"] == pytest.approx(idd.max(), abs=1e-6)
     assert figures["ibias_27_ua"] == pytest.approx(np.interp(27.0, temps, ibias), abs=1e-6)
+    for prefix, values in (("idd", idd), ("ibias_a", ibias), ("ibias_b", ibias_b)):
+        assert figures[f"{prefix}_m40_ua"] == pytest.approx(values[0], abs=1e-6)
+        assert figures[f"{prefix}_27_ua"] == pytest.approx(np.interp(27.0, temps, values), abs=1e-6)
+        assert figures[f"{prefix}_125_ua"] == pytest.approx(values[-1], abs=1e-6)
 
 
-def plain_vref(folder, temp, vdd=3.3):
-    """Vref of the block at mid-scale code and one temperature, in a deck of its own."""
+def plain_op(folder, temp, vdd=3.3):
+    """Vref, supply current and both bias currents at mid-scale code and one temperature, in a deck of its own."""
     lines = [f"brokaw at mid-scale, tt, {vdd} V, {temp} C"] + kit.header("tt")
     lines += [f".include {path.resolve()}" for path in probe.block_paths(BUILD / "netlist")]
     lines += [
@@ -126,22 +131,42 @@ def plain_vref(folder, temp, vdd=3.3):
         ".control",
         "set num_threads=1",
         "op",
-        "wrdata vref.txt v(vref)",
+        "let idd = -i(vdd) * 1e6",
+        "let ibias_a = i(vbias_a) * 1e6",
+        "let ibias_b = i(vbias_b) * 1e6",
+        "wrdata op.txt v(vref) idd ibias_a ibias_b",
         ".endc",
         ".end",
     ]
     run_deck(folder, lines)
-    return float((folder / "vref.txt").read_text().split()[-1])
+    # wrdata writes a scale before each value
+    values = [float(word) for word in (folder / "op.txt").read_text().split()[1::2]]
+    return dict(zip(("vref", "idd", "ibias_a", "ibias_b"), values))
 
 
-def test_sweep_matches_plain_ops(tempsweep, tmp_path):
+@pytest.fixture(scope="module")
+def plain_ops(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("plain")
+    return {temp: plain_op(folder / f"at{temp}", temp) for temp in (-40, 27, 50, 125)}
+
+
+def test_sweep_matches_plain_ops(tempsweep, plain_ops):
     # both at reltol 1e-5, where the sweep and a separate deck agree to a few uV
     _, folder = tempsweep
     data = table(folder / "tempsweep.txt")
     for temp in (-40, 50, 125):
         row = int(np.argmin(abs(data[:, 0] - temp)))
         assert data[row, 0] == temp
-        assert data[row, 1] == pytest.approx(plain_vref(tmp_path / f"at{temp}", temp), abs=0.05e-3), f"{temp} C"
+        assert data[row, 1] == pytest.approx(plain_ops[temp]["vref"], abs=0.05e-3), f"{temp} C"
+
+
+def test_currents_match_plain_ops(tempsweep, plain_ops):
+    # 27 C is read between the sweep's 25 and 30 C points, which the near-linear currents allow
+    figures, _ = tempsweep
+    for temp, label in ((-40, "m40"), (27, "27"), (125, "125")):
+        for prefix in ("idd", "ibias_a", "ibias_b"):
+            assert figures[f"{prefix}_{label}_ua"] == pytest.approx(plain_ops[temp][prefix], rel=1e-3), \
+                f"{prefix} at {temp} C"
 
 
 def test_false_points_of_the_sweep_are_solved_again(tempsweep, tmp_path):
@@ -153,10 +178,10 @@ def test_false_points_of_the_sweep_are_solved_again(tempsweep, tmp_path):
     counts = run_bench("tempsweep", tmp_path, deck=deck)
     assert counts["solved_again"] == 3 and counts["false_points"] == 0
     clean, again = table(folder / "tempsweep.txt"), table(tmp_path / "tempsweep.txt")
-    assert list(again[:, 4]) == [1 if row in (10, 11, 33) else 0 for row in range(34)]
+    assert list(again[:, 5]) == [1 if row in (10, 11, 33) else 0 for row in range(34)]
     assert again[:, 1] == pytest.approx(clean[:, 1], abs=0.05e-3)
-    assert again[:, 2] == pytest.approx(clean[:, 2], rel=1e-4)
-    assert again[:, 3] == pytest.approx(clean[:, 3], rel=1e-4)
+    for column in (2, 3, 4):
+        assert again[:, column] == pytest.approx(clean[:, column], rel=1e-4), column
 
 
 def ladder_at_90(offset):
@@ -182,15 +207,32 @@ def test_false_point_fails_the_figures(tmp_path):
     assert "90 C stayed false after four methods" in result.stdout
 
 
-def test_point_that_the_power_up_confirms_stands(tmp_path):
+def test_point_that_the_power_up_confirms_stands(tempsweep, tmp_path):
     # every method reads 90 C half a volt low alike, so the power-up agrees and the point is kept
+    _, folder = tempsweep
     counts = run_bench("tempsweep", tmp_path, deck=ladder_at_90("0.5"))
     assert counts["false_points"] == 0 and counts["confirmed"] >= 1
     data = table(tmp_path / "tempsweep.txt")
-    assert data[26, 4] == 3 and data[26, 1] < 1.0
+    assert data[26, 5] == 3 and data[26, 1] < 1.0
+    # the currents at 90 C are the power-up's own, which settle on the sweep's
+    assert data[26, 2:5] == pytest.approx(table(folder / "tempsweep.txt")[26, 2:5], rel=1e-3)
     result, figures = run_post("tempsweep", tmp_path)
     assert result.returncode == 0 and "tempsweep:" not in result.stdout
     assert figures["vref_min_v"] == pytest.approx(data[26, 1], abs=1e-6)
+
+
+def test_ibias_b_is_read_from_its_own_source(tempsweep, tmp_path):
+    # ibias_b's node at 2.0 V moves its current alone, also where the power-up solved 90 C again
+    _, folder = tempsweep
+    load = "vbias_b ibias_b 0 dc 1.0"
+    deck = ladder_at_90("0.5")
+    assert load in deck
+    run_bench("tempsweep", tmp_path, deck=deck.replace(load, "vbias_b ibias_b 0 dc 2.0"))
+    clean, moved = table(folder / "tempsweep.txt"), table(tmp_path / "tempsweep.txt")
+    assert moved[26, 5] == 3
+    assert moved[:, 3] == pytest.approx(clean[:, 3], rel=1e-3)
+    assert all(abs(moved[:, 4] / moved[:, 3] - 1) > 0.01)
+    assert moved[26, 4] == pytest.approx((moved[25, 4] + moved[27, 4]) / 2, rel=1e-3)
 
 
 # tempsweep post script on written tables
@@ -201,7 +243,8 @@ def tempsweep_case(name, folder):
 
 
 def test_tempsweep_post_by_hand(tmp_path):
-    # vref = 1.2 V - 0.2 uV/C2 * (T - 45 C)^2, idd rising 18 to 27.9 uA and ibias 14 nA/C from 3.08 uA
+    # vref = 1.2 V - 0.2 uV/C2 * (T - 45 C)^2, idd rising 18 to 27.9 uA, ibias_a 14 nA/C from 3.08 uA
+    # and ibias_b 13.6 nA/C from 3.02 uA, so a swap of the two bias columns shows
     result, figures = tempsweep_case("bow.txt", tmp_path)
     assert result.returncode == 0, result.stderr
     at_27 = 1.19992 + 0.4 * (1.199955 - 1.19992)
@@ -211,6 +254,11 @@ def test_tempsweep_post_by_hand(tmp_path):
     assert figures["tc_ppm"] == pytest.approx(0.001445 / (at_27 * 165) * 1e6, abs=1e-5)
     assert figures["idd_max_ua"] == pytest.approx(27.9, abs=1e-6)
     assert figures["ibias_27_ua"] == pytest.approx(4.018, abs=1e-6)
+    by_hand = {"idd_m40_ua": 18.0, "idd_27_ua": 22.02, "idd_125_ua": 27.9,
+               "ibias_a_m40_ua": 3.08, "ibias_a_27_ua": 4.018, "ibias_a_125_ua": 5.39,
+               "ibias_b_m40_ua": 3.02, "ibias_b_27_ua": 3.9312, "ibias_b_125_ua": 5.264}
+    for name, value in by_hand.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
 
 
 @pytest.mark.parametrize("case, name, value, bound, above", [
@@ -257,6 +305,8 @@ def test_tempsweep_point_inside_the_tolerance_is_read(case, offset, tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("short.txt", "33 rows from -40 to 120 C"),
     ("garbled.txt", "not a number"),
+    ("garbled_ibias_b.txt", "line 28: not a number"),
+    ("no_ibias_b.txt", "no column ibias_b_ua"),
     ("bad_state.txt", "state 0.5 in row 27"),
     (None, "no such waveform file"),
 ])

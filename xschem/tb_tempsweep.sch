@@ -48,6 +48,7 @@ let temps = vector(npoint) * 0
 let vrefs = vector(npoint) * 0
 let idds = vector(npoint) * 0
 let biases = vector(npoint) * 0
+let biases_b = vector(npoint) * 0
 let states = vector(npoint) * 0
 let tries = vector(npoint) * 0
 let first = vector(npoint) * 0 - 1000
@@ -60,9 +61,11 @@ let supplies = vector(npoint) * 0
 let hot_vref = vector(21)
 let hot_idd = vector(21)
 let hot_bias = vector(21)
+let hot_bias_b = vector(21)
 let cold_vref = vector(14)
 let cold_idd = vector(14)
 let cold_bias = vector(14)
+let cold_bias_b = vector(14)
 let hot_swept = 0
 let cold_swept = 0
 let j = 0
@@ -90,6 +93,7 @@ dc temp 25 125 5
 let hot_vref = v(vref)
 let hot_idd = -i(vvdd) * 1e6
 let hot_bias = i(vbias_a) * 1e6
+let hot_bias_b = i(vbias_b) * 1e6
 setplot const
 destroy all
 reset
@@ -97,6 +101,7 @@ dc temp 25 -40 -5
 let cold_vref = v(vref)
 let cold_idd = -i(vvdd) * 1e6
 let cold_bias = i(vbias_a) * 1e6
+let cold_bias_b = i(vbias_b) * 1e6
 setplot const
 destroy all
 
@@ -113,6 +118,7 @@ while k < npoint
       let vrefs[k] = cold_vref[j]
       let idds[k] = cold_idd[j]
       let biases[k] = cold_bias[j]
+      let biases_b[k] = cold_bias_b[j]
     end
   else
     let j = k - 13
@@ -120,6 +126,7 @@ while k < npoint
       let vrefs[k] = hot_vref[j]
       let idds[k] = hot_idd[j]
       let biases[k] = hot_bias[j]
+      let biases_b[k] = hot_bias_b[j]
     end
   end
   let k = k + 1
@@ -215,6 +222,7 @@ while rounds < limit
       let vrefs[k] = v(vref)
       let idds[k] = -i(vvdd) * 1e6
       let biases[k] = i(vbias_a) * 1e6
+      let biases_b[k] = i(vbias_b) * 1e6
       setplot const
       destroy all
     end
@@ -225,6 +233,7 @@ while rounds < limit
       let vrefs[k] = v(vref)
       let idds[k] = -i(vvdd) * 1e6
       let biases[k] = i(vbias_a) * 1e6
+      let biases_b[k] = i(vbias_b) * 1e6
       setplot const
       destroy all
     end
@@ -235,6 +244,7 @@ while rounds < limit
       let vrefs[k] = v(vref)
       let idds[k] = -i(vvdd) * 1e6
       let biases[k] = i(vbias_a) * 1e6
+      let biases_b[k] = i(vbias_b) * 1e6
       * a transient from a point outside 0 V to the supply has no meaning and can stop on a
       * time step too small, which voids the run, so that point goes on to the power-up
       if (vrefs[k] > 0) & (vrefs[k] < high)
@@ -243,6 +253,7 @@ while rounds < limit
         let vrefs[k] = v(vref)[last]
         let idds[k] = -i(vvdd)[last] * 1e6
         let biases[k] = i(vbias_a)[last] * 1e6
+        let biases_b[k] = i(vbias_b)[last] * 1e6
       else
         echo its operating point lies at $&vrefs[k] V, outside 0 V to the supply, so it is not run
       end
@@ -256,6 +267,7 @@ while rounds < limit
       let vrefs[k] = v(vref)[last]
       let idds[k] = -i(vvdd)[last] * 1e6
       let biases[k] = i(vbias_a)[last] * 1e6
+      let biases_b[k] = i(vbias_b)[last] * 1e6
       setplot const
       destroy all
     end
@@ -311,11 +323,12 @@ let temp = const.temps
 let vref = const.vrefs
 let idd_ua = const.idds
 let ibias_ua = const.biases
+let ibias_b_ua = const.biases_b
 let state = const.states
 let supply = const.supplies
 setscale temp
 set wr_vecnames
 set wr_singlescale
-wrdata tempsweep.txt vref idd_ua ibias_ua state supply
+wrdata tempsweep.txt vref idd_ua ibias_ua ibias_b_ua state supply
 .endc
 "}

@@ -7,12 +7,18 @@ from pathlib import Path
 from refcells.brokaw import trimsweep, waveform
 
 TABLE = "tempsweep.txt"
-COLUMNS = ["temp", "vref", "idd_ua", "ibias_ua", "state", "supply"]
+COLUMNS = ["temp", "vref", "idd_ua", "ibias_ua", "ibias_b_ua", "state", "supply"]
 TEMPERATURES = [-40.0 + 5 * step for step in range(34)]
 ROOM = 27.0
 
+# figure prefix of each current column
+CURRENTS = {"idd": "idd_ua", "ibias_a": "ibias_ua", "ibias_b": "ibias_b_ua"}
+
 FAILING = {"vref_min_v": 0.0, "vref_max_v": 9999.0, "vref_27_v": 0.0, "tc_ppm": 9999.0,
-           "idd_max_ua": 9999.0, "ibias_27_ua": 0.0}
+           "idd_max_ua": 9999.0, "ibias_27_ua": 0.0,
+           "idd_m40_ua": 9999.0, "idd_27_ua": 9999.0, "idd_125_ua": 9999.0,
+           "ibias_a_m40_ua": 0.0, "ibias_a_27_ua": 0.0, "ibias_a_125_ua": 0.0,
+           "ibias_b_m40_ua": 0.0, "ibias_b_27_ua": 0.0, "ibias_b_125_ua": 0.0}
 
 
 class TableError(ValueError):
@@ -32,11 +38,11 @@ def read(path):
 
 
 def figures(columns):
-    """Extremes, box TC and supply current over the sweep, and Vref and bias current at 27 C."""
+    """Extremes, box TC and supply current over the sweep, Vref at 27 C, and each current at -40, 27 and 125 C."""
     temps, vref = columns["temp"], columns["vref"]
     at_room = waveform.at(temps, vref, ROOM)
     span = temps[-1] - temps[0]
-    return {
+    found = {
         "vref_min_v": min(vref),
         "vref_max_v": max(vref),
         "vref_27_v": at_room,
@@ -44,6 +50,12 @@ def figures(columns):
         "idd_max_ua": max(columns["idd_ua"]),
         "ibias_27_ua": waveform.at(temps, columns["ibias_ua"], ROOM),
     }
+    for prefix, name in CURRENTS.items():
+        values = columns[name]
+        found[f"{prefix}_m40_ua"] = values[0]
+        found[f"{prefix}_27_ua"] = waveform.at(temps, values, ROOM)
+        found[f"{prefix}_125_ua"] = values[-1]
+    return found
 
 
 def main():
