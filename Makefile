@@ -17,7 +17,7 @@ BENCHES = tempsweep psrr startup linestep loadstep trimsweep trim
 # xschem needs $HOME/.xschem, and an undo store in memory so that parallel runs do not share one
 XSCHEM_RUN = mkdir -p "$$HOME/.xschem" && cd xschem && $(XSCHEM) -n -s -q --no_x --rcfile xschemrc
 
-.PHONY: all venv views symbols check-structure hand signoff test clean mc
+.PHONY: all venv views symbols check-structure hand signoff test clean mc tc-study
 .SECONDARY:
 
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
@@ -151,3 +151,21 @@ mc: views
 		status=$$?; tail -n 12 $(BUILD)/mc/$$bench.txt; [ $$status -le 1 ] || exit $$status; \
 	done
 	$(PYTHON) -m refcells.mc --samples $(SAMPLES) $(BUILD)/mc $(MC_BENCHES:%=$(BUILD)/mc/brokaw.sim.%)
+
+# the resistor-coefficient study: the benches again with PDK_ROOT at each of two kit copies outside
+# the repository, and a table from the runs' values.csv. It is no sign-off and CI does not run it.
+TC_KITS ?= /tmp/refcells-tc-kits
+TC_BENCHES = trim tempsweep trimsweep psrr
+TC_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/tc_study.md' ':!doc/tc_study.csv' || echo ' with uncommitted changes')
+
+tc-study: views
+	$(PYTHON) -m refcells.kitcopy $(TC_KITS)
+	@mkdir -p $(BUILD)/tc-study
+	@for copy in zero coefficient; do \
+		echo "PDK_ROOT=$(TC_KITS)/$$copy signoff sim signoff/brokaw.toml $(TC_BENCHES) -j $(JOBS)"; \
+		PDK_ROOT=$(TC_KITS)/$$copy signoff sim signoff/brokaw.toml $(TC_BENCHES) -j $(JOBS) \
+			--out $(BUILD)/tc-study/$$copy > $(BUILD)/tc-study/$$copy.txt 2>&1; \
+		status=$$?; tail -n 3 $(BUILD)/tc-study/$$copy.txt; [ $$status -le 1 ] || exit $$status; \
+	done
+	$(PYTHON) -m refcells.tcstudy $(BUILD)/tc-study/zero $(BUILD)/tc-study/coefficient doc/tc_study.md \
+		--commit "$(TC_COMMIT)" --command "make tc-study"

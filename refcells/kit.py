@@ -45,7 +45,7 @@ def section(name, path=None):
     return lines
 
 
-def header(process, res="nom"):
+def header(process, res="nom", path=None):
     """Model lines for a MOS corner and a resistor corner (nom, high or low).
 
     The kit's sections pair every MOS corner with typical passives, so the
@@ -54,7 +54,7 @@ def header(process, res="nom"):
     """
     if res not in ("nom", "high", "low"):
         raise KitError(f"resistor corner {res!r}, expected nom, high or low")
-    lines = section(process)
+    lines = section(process, path)
     if res == "nom":
         return lines
     swapped = []

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "brokaw.limits.toml"
+LIMITS = ROOT / "signoff" / "brokaw.toml"
 VALUES = Path("spec") / "values.csv"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TABLES = ("table.md", "table.csv")
@@ -72,7 +72,7 @@ class Summary:
 
 
 def read_limits(path=LIMITS):
-    """The [[spec]] rows of a limits file by name."""
+    """The [[spec]] rows of a configuration by name, with those of the files it includes."""
     path = Path(path)
     try:
         with open(path, "rb") as stream:
@@ -82,17 +82,56 @@ def read_limits(path=LIMITS):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SampleError(f"{path}: {error}") from None
     limits = {}
+    include = table.get("include")
+    if include is not None:
+        if not isinstance(include, str):
+            raise SampleError(f"{path}: include is {include!r}, not a path")
+        limits = read_limits(ROOT / include)
     for entry in table.get("spec", []):
         name = entry.get("name", "")
         for key in ("min", "max"):
             bound = entry.get(key)
             if bound is not None and (isinstance(bound, bool) or not isinstance(bound, (int, float))):
                 raise SampleError(f"{path}: {key} of row {name} is {bound!r}, not a number")
+        if name in limits:
+            raise SampleError(f"{path}: row {name} is written twice")
         limits[name] = Limit(name, str(entry.get("figure", "")).split(".")[0], entry.get("min"), entry.get("max"),
                              entry.get("samples", 0), entry.get("stretch", False))
     if not limits:
         raise SampleError(f"{path}: no [[spec]] rows")
     return limits
+
+
+def read_values(path, limits, source=LIMITS):
+    """(row, where, value, unit) of each line of a values.csv, every row known and every value a number."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except OSError as error:
+        raise SampleError(f"{path}: {(error.strerror or str(error)).lower()}") from None
+    except (csv.Error, UnicodeDecodeError) as error:
+        raise SampleError(f"{path}: {error}") from None
+    if not lines:
+        raise SampleError(f"{path}: empty file")
+    if lines[0] != COLUMNS:
+        raise SampleError(f"{path}: the header is {','.join(lines[0])} where {','.join(COLUMNS)} is expected")
+    found = []
+    for number, fields in enumerate(lines[1:], start=2):
+        place = f"{path}, line {number}"
+        if len(fields) != len(COLUMNS):
+            raise SampleError(f"{place}: {len(fields)} fields where {len(COLUMNS)} are expected")
+        row, where, text, unit, _ = fields
+        if row not in limits:
+            raise SampleError(f"{place}: row {row} is not in {source}")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SampleError(f"{place}: the value of row {row} is {text!r}, not a number")
+        found.append((number, row, where, value, unit))
+    return found
 
 
 def bench_of(folder):
@@ -109,37 +148,13 @@ def read_samples(folder, limits, source=LIMITS):
         raise SampleError(f"{folder}: no such folder")
     bench = bench_of(folder)
     path = folder / VALUES
-    try:
-        with open(path, newline="") as stream:
-            lines = list(csv.reader(stream))
-    except OSError as error:
-        raise SampleError(f"{path}: {(error.strerror or str(error)).lower()}") from None
-    except (csv.Error, UnicodeDecodeError) as error:
-        raise SampleError(f"{path}: {error}") from None
-    if not lines:
-        raise SampleError(f"{path}: empty file")
-    if lines[0] != COLUMNS:
-        raise SampleError(f"{path}: the header is {','.join(lines[0])} where {','.join(COLUMNS)} is expected")
-
     samples = []
-    for number, fields in enumerate(lines[1:], start=2):
-        place = f"{path}, line {number}"
-        if len(fields) != len(COLUMNS):
-            raise SampleError(f"{place}: {len(fields)} fields where {len(COLUMNS)} are expected")
-        row, where, text, unit, _ = fields
-        if row not in limits:
-            raise SampleError(f"{place}: row {row} is not in {source}")
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise SampleError(f"{place}: the value of row {row} is {text!r}, not a number")
+    for number, row, where, value, unit in read_values(path, limits, source):
         if not limits[row].samples and not re.search(r"\bsample\b", where):
             continue
         match = re.fullmatch(r"(?:(.*) )?sample (\d+)", where)
         if not match:
-            raise SampleError(f"{place}: row {row} at '{where}' has no sample number")
+            raise SampleError(f"{path}, line {number}: row {row} at '{where}' has no sample number")
         samples.append(Sample(row, match[1] or "", int(match[2]), value, unit))
 
     # a run that fails leaves its rows out of values.csv, so an absent row is an error
@@ -222,7 +237,7 @@ def main(argv=None):
                                      description="Tabulate the mismatch samples of signoff sim folders.")
     parser.add_argument("out", type=Path, help="folder for table.md and table.csv")
     parser.add_argument("folders", type=Path, nargs="+", help="signoff sim folders, as build/signoff/brokaw.sim.BENCH")
-    parser.add_argument("--limits", type=Path, default=LIMITS, help="limits file with the [[spec]] rows")
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="configuration or limits file with the [[spec]] rows")
     parser.add_argument("--samples", type=int, help="sample count that every row must have")
     args = parser.parse_args(argv)
 

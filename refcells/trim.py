@@ -21,7 +21,9 @@ ENDS_C = (-40.0, 125.0)
 TOLERANCE_V = 0.003
 # two predictions closer than this to the target are a tie
 TIE_V = 1e-9
-FAILING = {"tc_ppm": 9999.0, "error_mv": 9999.0, "margin_mv": -9999.0, "bow_pct": 9999.0}
+FAILING = {"tc_ppm": 9999.0, "error_mv": 9999.0, "margin_mv": -9999.0, "bow_pct": 9999.0,
+           "least_code": -1, "least_tc_ppm": 9999.0, "least_vref_v": 0.0,
+           "stated_code": -1, "stated_tc_ppm": 9999.0, "stated_margin_mv": -9999.0}
 
 
 class TrimError(ValueError):
@@ -44,6 +46,19 @@ def constants(path=None):
     """Target and nominal 27 C table of the typical part, from the design table."""
     table = design.load(path) if path else design.load()
     return table.trim.target_v, list(table.trim.vref_27_v)
+
+
+def stated_target(path=None):
+    """Target of least TC with the resistor's stated temperature coefficient, from the design table."""
+    table = design.load(path) if path else design.load()
+    return table.trim.stated_target_v
+
+
+def tester(reading, supply, path=None):
+    """The tester's trim: the signed-off target moved by the silicon offset of the design table."""
+    table = design.load(path) if path else design.load()
+    offset_mv = table.trim.silicon_offset_mv
+    return pick(reading, supply, table.trim.target_v + offset_mv / 1000, list(table.trim.vref_27_v)), offset_mv
 
 
 def number(value, what):
@@ -214,21 +229,48 @@ def suspects(sweep):
     return found
 
 
-def figures(sweep, target, table):
-    """What the bench prints: the routine's code and that code's curve over temperature."""
+def least(sweep):
+    """Whole code of least box TC, that TC and the code's 27 C vref; the lower code wins a tie."""
+    best = None
+    for code in range(CODES):
+        tc_ppm, _ = box(sweep.curve(code), sweep.temps)
+        if best is None or tc_ppm < best[1]:
+            best = (code, tc_ppm)
+    code, tc_ppm = best
+    return code, tc_ppm, sweep.vref[code, READING_C]
+
+
+def figures(sweep, target, table, stated):
+    """What the bench prints: the routine's code and that code's curve over temperature.
+
+    The stated_* figures trim the same reading to the target that the resistor's stated
+    temperature coefficient gives, and the least_* figures give the part's own best code.
+    """
     values_27 = sweep.at(READING_C)
     reading = sweep.vref[MIDSCALE, READING_C]
     trim = pick(reading, sweep.supply, target, table)
     tc_ppm, bow_pct = box(sweep.curve(trim.code), sweep.temps)
+    stated_trim = pick(reading, sweep.supply, stated, table)
+    stated_tc, _ = box(sweep.curve(stated_trim.code), sweep.temps)
+    least_code, least_tc, least_vref = least(sweep)
     return {"code": trim.code, "clamped": int(trim.clamped), "reading_v": reading,
             "expected_error_mv": trim.error_mv, "error_mv": (values_27[trim.code] - target) * 1000,
-            "tc_ppm": tc_ppm, "margin_mv": margin_mv(values_27, target), "bow_pct": bow_pct}
+            "tc_ppm": tc_ppm, "margin_mv": margin_mv(values_27, target), "bow_pct": bow_pct,
+            "least_code": least_code, "least_tc_ppm": least_tc, "least_vref_v": least_vref,
+            "stated_code": stated_trim.code, "stated_tc_ppm": stated_tc,
+            "stated_margin_mv": margin_mv(values_27, stated)}
 
 
-def report(folder, target=None, table=None):
-    """Lines the post script prints. A false point gives failing figures and its reason."""
-    if target is None or table is None:
-        target, table = constants()
+def report(folder, path=None, target=None, table=None, stated=None):
+    """Lines the post script prints. A false point gives failing figures and its reason.
+
+    path is the design table, of which only the target, the nominal table and the stated
+    target are read; target, table and stated, where given, stand in for them.
+    """
+    default_target, default_table = constants(path)
+    target = default_target if target is None else target
+    table = default_table if table is None else table
+    stated = stated_target(path) if stated is None else stated
     sweep = read(Path(folder) / TABLE)
     counts = {"solved_again": sum(kind in (1, 3) for kind in sweep.state.values()),
               "confirmed": sum(kind == 3 for kind in sweep.state.values()),
@@ -242,7 +284,7 @@ def report(folder, target=None, table=None):
         lines.append("trim: a false point stands in the table, so every figure is set to fail its row")
         results = dict(FAILING)
     else:
-        results = figures(sweep, target, table)
+        results = figures(sweep, target, table, stated)
     results.update(counts)
     for name, value in results.items():
         lines.append(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}")
@@ -251,16 +293,19 @@ def report(folder, target=None, table=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m refcells.trim",
-                                     description="Trim code from one 27 C reading at mid-scale; with no "
-                                                 "reading, the trim bench's post script on $SIGNOFF_DIR.")
+                                     description="Trim code from one 27 C reading at mid-scale, with the "
+                                                 "design table's silicon offset; with no reading, the trim "
+                                                 "bench's post script on $SIGNOFF_DIR.")
     parser.add_argument("reading", nargs="?", help="vref at 27 C and code 16, in V")
     parser.add_argument("supply", nargs="?", help="supply of the reading, in V")
     args = parser.parse_args(argv)
     try:
         if args.reading is not None:
-            trim = pick(args.reading, args.supply)
+            trim, offset_mv = tester(args.reading, args.supply)
             print(f"code = {trim.code}")
             print(f"expected_error_mv = {trim.error_mv:.4f}")
+            if offset_mv:
+                print(f"trim: the target is moved by the silicon offset of {offset_mv:+.1f} mV")
             if trim.clamped:
                 print(f"trim: the reading asks for code {trim.wanted}, clamped to {trim.code}")
             return 0

@@ -198,3 +198,48 @@ def test_startup_shift_just_past_the_bound(shift_mv, temp, breached):
 def test_block_probe_needs_the_netlists(design, tmp_path):
     with pytest.raises(probe.ProbeError, match="run make views first"):
         probe.block_deck(design, hand.corners()[0], tmp_path)
+
+
+# the resistor's stated temperature coefficient, against the study's second simulation
+
+STUDY = ROOT / "doc" / "tc_study.csv"
+
+
+def test_exponents_differ_by_the_fall_of_r1(design):
+    # delta VBE barely moves with the current, so R1's fall over the range sets the difference
+    plain = hand.current_exponent(design)
+    stated = hand.current_exponent(design, stated_tc=True)
+    fall = hand.string_unit(design, "nom", -40, True) / hand.string_unit(design, "nom", 125, True)
+    drift = hand.string_unit(design, "nom", -40) / hand.string_unit(design, "nom", 125)
+    span = math.log((125 + hand.KELVIN) / (-40 + hand.KELVIN))
+    assert stated - plain == pytest.approx(math.log(fall / drift) / span, abs=0.01)
+    assert 1.0 < plain < 1.2 < stated
+
+
+def test_split_move_by_hand(design):
+    unit = hand.string_unit(design, "nom")
+    tail = hand.core(design, "nom", 27.0, unit, hand.r2(design, "nom"))["tail"]
+    moves = dict((tuple(groups), move) for groups, move in hand.split_moves(design))
+    assert moves[2, 4] == pytest.approx((1 / 4 - 1 / 3) * unit * tail, rel=1e-9)
+    assert all(move < 0 for move in moves.values()) and (2, 3) not in moves
+    assert list(moves)[0] == (2, 4)
+
+
+def test_target_shift_against_the_second_simulation(design):
+    from refcells import tcstudy
+    study = tcstudy.read_csv(STUDY)["tc_least_vref.tt"]
+    plain = hand.least_tc_ratio(design)["vref_27"]
+    stated = hand.least_tc_ratio(design, stated_tc=True)["vref_27"]
+    assert plain == pytest.approx(study["zero"], rel=0.01)
+    assert stated == pytest.approx(study["coefficient"], rel=0.01)
+    assert plain - stated == pytest.approx(study["zero"] - study["coefficient"], rel=0.25)
+
+
+def test_current_exponent_against_the_second_simulation(design):
+    # the bias outputs copy the branch current, so they rise as it does
+    from refcells import tcstudy
+    study = tcstudy.read_csv(STUDY)
+    span = math.log((125 + hand.KELVIN) / (-40 + hand.KELVIN))
+    for copy, stated_tc in (("zero", False), ("coefficient", True)):
+        simulated = math.log(study["ibias_a_125.tt"][copy] / study["ibias_a_m40.tt"][copy]) / span
+        assert hand.current_exponent(design, stated_tc=stated_tc) == pytest.approx(simulated, abs=0.05), copy

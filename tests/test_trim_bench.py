@@ -106,6 +106,31 @@ def test_figures_by_hand_from_the_swept_values(runs, name):
     column = [vref[other, 27.0] for other in range(32)]
     assert figures["margin_mv"] == pytest.approx(min(max(column) - target, target - min(column)) * 1000, abs=1e-5)
 
+    # the part's own least code, and the same reading trimmed to the stated target
+    def box(code):
+        curve = [vref[code, temp] for temp in temps]
+        return (max(curve) - min(curve)) / (vref[code, 27.0] * 165) * 1e6
+
+    least = min(range(32), key=lambda other: (box(other), other))
+    assert figures["least_code"] == least and figures["least_tc_ppm"] == pytest.approx(box(least), abs=1e-5)
+    assert figures["least_vref_v"] == pytest.approx(vref[least, 27.0], abs=1e-6)
+    stated = trim.stated_target()
+    stated_code = min(range(32), key=lambda other: abs(predicted[other] - stated))
+    assert figures["stated_code"] == stated_code
+    assert figures["stated_tc_ppm"] == pytest.approx(box(stated_code), abs=1e-5)
+    assert figures["stated_margin_mv"] == pytest.approx(min(max(column) - stated, stated - min(column)) * 1000,
+                                                        abs=1e-5)
+
+
+def test_typical_part_least_code_and_stated_code(runs):
+    # with no mismatch the least code is the design table's target rounded, and the stated target's is 28
+    _, figures = trim_figures(runs, "trim_tt")
+    from refcells.brokaw import design
+    table = design.load()
+    assert figures["least_code"] == round(table.trim.target_code)
+    assert figures["stated_code"] == round(table.trim.stated_target_code) == 28
+    assert figures["least_tc_ppm"] <= figures["tc_ppm"] + 1e-9
+
 
 def test_typical_part_trims_to_its_table(runs):
     # no mismatch at tt, so the reading is the table's own mid-scale value and the error is as predicted

@@ -2,11 +2,13 @@ import math
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 from refcells import trim
+from refcells.brokaw import design
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "trim"
@@ -173,7 +175,7 @@ TARGET_27 = curve(16, 27.0) + 0.0004
 
 def test_smooth_table_by_hand(tmp_path):
     write_table(tmp_path, offset=0.006)
-    lines = trim.report(tmp_path, TARGET_27, TABLE_27)
+    lines = trim.report(tmp_path, target=TARGET_27, table=TABLE_27, stated=TARGET_27 - 0.025)
     figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
 
     # reading 6 mV high: 5.6 mV over the target is 2.24 steps, so code 18 leaves 0.6 mV
@@ -195,7 +197,8 @@ def test_smooth_table_by_hand(tmp_path):
 def test_reading_past_the_range_is_clamped(tmp_path):
     # 60 mV low needs code -8; code 0 leaves the part 20 mV under the target
     write_table(tmp_path, offset=-0.060)
-    figures = dict(line.split(" = ") for line in trim.report(tmp_path, TARGET_27, TABLE_27) if " = " in line)
+    lines = trim.report(tmp_path, target=TARGET_27, table=TABLE_27, stated=TARGET_27 - 0.025)
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert (int(figures["code"]), int(figures["clamped"])) == (0, 1)
     assert float(figures["error_mv"]) == pytest.approx(-60.4 + 40.0, abs=1e-6)
     assert float(figures["margin_mv"]) < 0
@@ -318,9 +321,13 @@ def test_least_tc_between_codes(zero_code):
     assert tc_ppm == pytest.approx(0, abs=1e-6)
 
 
+KEPT = {"stated_run": "stated run", "stated_target_v": 1.19, "stated_target_code": 28.0,
+        "stated_least_tc_ppm": 2.5, "silicon_offset_mv": -25.8}
+
+
 def test_section_is_replaced_or_added():
     from refcells.brokaw import trimtable
-    new = trimtable.section(linear_sweep(15.3))
+    new = trimtable.section(linear_sweep(15.3), KEPT)
     assert "target_code = 15.30" in new and new.count("\n    ") == 4
     text = "[core]\nemitter_ratio = 8\n\n[trim]\ntarget_v = 1.0\nvref_27_v = [\n    1.0,\n]\n\n[later]\nx = 1\n"
     replaced = trimtable.replace(text, new)
@@ -328,3 +335,115 @@ def test_section_is_replaced_or_added():
     assert "target_v = 1.0\n" not in replaced and replaced.count("[trim]") == 1
     added = trimtable.replace("[core]\nemitter_ratio = 8\n", new)
     assert added == "[core]\nemitter_ratio = 8\n\n" + new
+
+
+def test_generator_keeps_the_offset_and_the_stated_target():
+    from refcells.brokaw import trimtable
+    text = design.TABLE.read_text().replace("silicon_offset_mv = 0.0", "silicon_offset_mv = -25.8")
+    kept = trimtable.kept_keys(text)
+    assert kept["silicon_offset_mv"] == -25.8 and kept["stated_target_v"] == trim.stated_target()
+    new = trimtable.section(linear_sweep(15.3), kept)
+    assert "silicon_offset_mv = -25.8\n" in new and "target_code = 15.30" in new
+    assert f"stated_target_v = {trim.stated_target():.6f}\n" in new
+    rewritten = trimtable.replace(text, new)
+    path_text = tomllib.loads(rewritten)["trim"]
+    assert path_text["silicon_offset_mv"] == -25.8 and path_text["stated_target_code"] == kept["stated_target_code"]
+
+
+def test_stated_run_replaces_the_stated_keys_only():
+    from refcells.brokaw import trimtable
+    new = trimtable.section(linear_sweep(15.3), KEPT, stated=linear_sweep(27.5))
+    section = tomllib.loads(new)["trim"]
+    assert section["target_code"] == pytest.approx(15.3) and section["stated_target_code"] == pytest.approx(27.5)
+    assert section["stated_target_v"] == pytest.approx(1.25 - 27.5 * 0.002)
+    assert section["silicon_offset_mv"] == -25.8
+
+
+@pytest.mark.parametrize("key", ["silicon_offset_mv", "stated_target_v"])
+def test_generator_stops_without_a_kept_key(key):
+    from refcells.brokaw import trimtable
+    kept = {name: value for name, value in KEPT.items() if name != key}
+    with pytest.raises(trimtable.TableError, match=key):
+        trimtable.section(linear_sweep(15.3), kept)
+
+
+# the tester's offset
+
+def offset_table(tmp_path, offset_mv):
+    path = tmp_path / "design.toml"
+    text = design.TABLE.read_text()
+    assert "silicon_offset_mv = 0.0\n" in text
+    path.write_text(text.replace("silicon_offset_mv = 0.0\n", f"silicon_offset_mv = {offset_mv}\n"))
+    return path
+
+
+def test_bench_figures_ignore_the_offset(tmp_path):
+    write_table(tmp_path / "run", offset=0.006)
+    plain = trim.report(tmp_path / "run")
+    moved = trim.report(tmp_path / "run", offset_table(tmp_path, -25.8))
+    assert moved == plain and any(line.startswith("tc_ppm = ") for line in plain)
+
+
+def test_tester_with_the_offset_picks_code_28(tmp_path):
+    _, table = trim.constants()
+    path = offset_table(tmp_path, -25.8)
+    picked, offset_mv = trim.tester(table[trim.MIDSCALE], 3.3, path)
+    assert (picked.code, offset_mv) == (28, -25.8)
+    plain, offset_mv = trim.tester(table[trim.MIDSCALE], 3.3)
+    assert (plain.code, offset_mv) == (16, 0.0)
+
+
+def test_offset_of_the_wrong_type_stops(tmp_path):
+    path = offset_table(tmp_path, '"-25.8"')
+    with pytest.raises(design.DesignError, match="silicon_offset_mv"):
+        trim.tester(1.2178, 3.3, path)
+
+
+# the part's own least code and the stated target, on tilted tables
+
+def tilted(folder, zero_code, offset=0.0):
+    """Each code tilts with temperature by (code - zero_code) x 10 uV/C, so zero_code is flat."""
+    def change(rows, temps):
+        for row in rows:
+            row[2] = 1.25 + offset - row[0] * 0.0025 + (row[0] - zero_code) * 1e-5 * (row[1] - 27.0)
+    write_table(folder, change)
+
+
+def figures_at(folder, target, stated):
+    lines = trim.report(folder, target=target, table=[1.25 - code * 0.0025 for code in range(trim.CODES)],
+                        stated=stated)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+@pytest.mark.parametrize("zero_code", [3, 28])
+def test_least_code_by_hand(tmp_path, zero_code):
+    # the flat code is the least, whether it lies low or high in the range
+    tilted(tmp_path, zero_code)
+    figures = figures_at(tmp_path, 1.25 - 16 * 0.0025, 1.25 - 28 * 0.0025)
+    assert figures["least_code"] == zero_code
+    assert figures["least_tc_ppm"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["least_vref_v"] == pytest.approx(1.25 - zero_code * 0.0025, abs=1e-9)
+
+
+def test_least_code_tie_goes_to_the_lower_code(tmp_path):
+    # flat halfway between codes 20 and 21, so both tilt by 5 uV/C
+    tilted(tmp_path, 20.5)
+    assert figures_at(tmp_path, 1.2, 1.2)["least_code"] == 20
+
+
+def test_stated_target_by_hand(tmp_path):
+    # the part reads 5 mV high: the signed-off target takes code 18, the stated one 30
+    tilted(tmp_path, 28, offset=0.005)
+    figures = figures_at(tmp_path, 1.25 - 16 * 0.0025, 1.25 - 28 * 0.0025)
+    assert (figures["code"], figures["stated_code"]) == (18, 30)
+    spread = abs(30 - 28) * 1e-5 * 165
+    middle = 1.255 - 30 * 0.0025
+    assert figures["stated_tc_ppm"] == pytest.approx(spread / (middle * 165) * 1e6, rel=1e-6)
+    bottom = 1.255 - 31 * 0.0025
+    assert figures["stated_margin_mv"] == pytest.approx((1.25 - 28 * 0.0025 - bottom) * 1000, rel=1e-6)
+
+
+def test_stated_target_below_the_range_has_a_negative_margin(tmp_path):
+    tilted(tmp_path, 28, offset=0.020)
+    figures = figures_at(tmp_path, 1.2, 1.25 - 31 * 0.0025 - 0.0001)
+    assert figures["stated_code"] == 31 and figures["stated_margin_mv"] < 0

@@ -1,5 +1,6 @@
 """The block's chosen sizes, from design.toml, checked as they are read."""
 
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,8 +20,12 @@ SCHEMA = {
     "startup": {"pattern": str},
     "compensation": {"capacitor_fingers": int, "finger_width": float, "length": float,
                      "nulling_unit_width": float, "nulling_unit_length": float},
-    "trim": {"run": str, "target_v": float, "target_code": float, "least_tc_ppm": float, "vref_27_v": [float]},
+    "trim": {"run": str, "target_v": float, "target_code": float, "least_tc_ppm": float, "vref_27_v": [float],
+             "stated_run": str, "stated_target_v": float, "stated_target_code": float,
+             "stated_least_tc_ppm": float, "silicon_offset_mv": float},
 }
+# keys that may be zero or negative
+SIGNED = {("trim", "silicon_offset_mv")}
 BITS = 5
 
 
@@ -63,7 +68,9 @@ def typed(section, key, value, kind):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
         raise DesignError(f"{where} is {value!r}, expected {kind.__name__}")
-    if kind in (int, float) and value <= 0:
+    if kind is float and not math.isfinite(value):
+        raise DesignError(f"{where} is {value}, expected a finite number")
+    if kind in (int, float) and value <= 0 and (section, key) not in SIGNED:
         raise DesignError(f"{where} is {value}, expected a positive number")
     return value
 

@@ -225,6 +225,33 @@ def least_tc_ratio(design, res="nom", stated_tc=False, low=3.0, high=5.5, step=0
     return {"ratio": best[0], "tc_ppm": best[1], "vref_27": best[2]}
 
 
+def current_exponent(design, res="nom", stated_tc=False, low_c=-40.0, high_c=125.0):
+    """m of a branch current that goes as T^m, from its values at the two temperatures."""
+    currents = []
+    for temp in (low_c, high_c):
+        r1 = string_unit(design, res, temp, stated_tc)
+        currents.append(core(design, res, temp, r1, r2(design, res, temp, stated_tc=stated_tc))["current"])
+    return math.log(currents[1] / currents[0]) / math.log((high_c + KELVIN) / (low_c + KELVIN))
+
+
+def split_moves(design, res="nom", groups_max=6):
+    """Vref moves at 27 C of every R2 fixed part with the design's series units and two parallel groups.
+
+    Returns (groups, move in V) with the most negative last dropped: only splits that lower R2 and
+    so move the range down, nearest first.
+    """
+    unit = string_unit(design, res)
+    point = core(design, res, 27.0, unit, r2(design, res))
+    present = sum(1.0 / group for group in design.string.r2_parallel_groups)
+    moves = []
+    for first in range(2, groups_max + 1):
+        for second in range(first, groups_max + 1):
+            change = (1.0 / first + 1.0 / second - present) * unit * point["tail"]
+            if change < 0:
+                moves.append(([first, second], change))
+    return sorted(moves, key=lambda pair: -pair[1])
+
+
 def vref_curve(design, res, code=MIDSCALE, finger_ron=None, stated_tc=False):
     values = {}
     for temp in TEMPS:
@@ -372,6 +399,8 @@ def analysis(design, probed):
     unit = string_unit(design, "nom")
     ladder_mid = ladder_resistance(design, MIDSCALE, "nom", 27, probed["tt"]["devices"][27]["switch_ron"])
     target = nominal["ratio"] - ladder_mid / unit
+    result["exponent"] = {"nominal": current_exponent(design), "stated": current_exponent(design, stated_tc=True)}
+    result["moves"] = split_moves(design)
     result.update(least_tc=nominal, least_tc_stated=stated, unit_ohms=unit, ladder_mid_ohms=ladder_mid,
                   split=split(target), fixed_target_units=target,
                   fixed_units=r2_fixed(design, "nom") / unit)
@@ -681,6 +710,41 @@ def markdown(design, result):
         "inside the nearer end of the range at the same LSB, so the range "
         + ("holds" if result["margin"]["mv"] >= 3 * spread["vref_sigma_mv"] else "falls short of")
         + " three sigma on each side of the target.",
+        "",
+        "## Resistor temperature coefficient",
+        "",
+        f"The branch current is delta VBE / R1. With the body of R1 flat, as ngspice takes it, the current "
+        f"at tt goes as T^{result['exponent']['nominal']:.3f} between -40 and 125 C, close to PTAT. With the "
+        f"coefficient that the model file states, R1 falls from {string_unit(design, 'nom', -40, True) / 1e3:.2f} "
+        f"to {string_unit(design, 'nom', 125, True) / 1e3:.2f} kohm over the same range and the current goes as "
+        f"T^{result['exponent']['stated']:.3f}. The drop across R2 then rises faster than PTAT, so less of it "
+        f"is needed against VBE1: the least-TC target moves from {nominal['vref_27'] * 1e3:.1f} to "
+        f"{stated['vref_27'] * 1e3:.1f} mV at 27 C, {(nominal['vref_27'] - stated['vref_27']) * 1e3:.1f} mV "
+        "down. The sign-off judges the kit as ngspice applies it, so the signed-off trim target stays the "
+        "one without the coefficient.",
+        "",
+        f"The signed-off target of the design table ({design.trim.target_v * 1e3:.1f} mV) lies "
+        f"{(design.trim.vref_27_v[0] - design.trim.target_v) * 1e3:.1f} mV below the top of the 27 C range "
+        f"(code 0) and {(design.trim.target_v - design.trim.vref_27_v[-1]) * 1e3:.1f} mV above its bottom "
+        f"(code 31). The stated coefficient's target of the design table ({design.trim.stated_target_v * 1e3:.1f} mV, "
+        f"from the trim deck on the coefficient copy of the kit) lies "
+        f"{(design.trim.stated_target_v - design.trim.vref_27_v[-1]) * 1e3:.1f} mV above the bottom. A move of the "
+        "range towards it takes the same amount from the signed-off target's room on the top side, where "
+        f"three sigma of the hand's spread is {3 * spread['vref_sigma_mv']:.1f} mV. R2's fixed part moves only "
+        "in splits of whole units; those with the design's series units and two parallel groups that lower "
+        "R2 move the range at tt and 27 C by:",
+        "",
+        "| parallel groups | move (mV) |",
+        "|---|---|",
+    ]
+    lines += [f"| {', '.join(map(str, groups))} | {move * 1e3:+.2f} |" for groups, move in result["moves"][:4]]
+    carry = result["carry_sigma"]
+    lines += [
+        "",
+        f"A wider LSB widens the range on both sides. The hand's three-sigma major carry at tt and 125 C is "
+        f"{carry['nominal_mv'] + 3 * carry['mv']:.2f} mV, so the LSB may grow by at most "
+        f"{(step_limit_mv() / (carry['nominal_mv'] + 3 * carry['mv']) - 1) * 100:.1f}% before it reaches the "
+        f"specification's {step_limit_mv():g} mV step limit.",
         "",
         "## Schematic operating point",
         "",

@@ -60,3 +60,13 @@ vref_27_v = [
     1.217787, 1.215640, 1.213493, 1.211346, 1.209199, 1.207052, 1.204904, 1.202757,
     1.200609, 1.198462, 1.196315, 1.194167, 1.192020, 1.189872, 1.187725, 1.185577,
 ]
+# the same deck on a kit copy whose res_xhigh_po body carries its stated temperature
+# coefficient, which ngspice drops from the stock kit; the trim bench reports the part
+# trimmed to this target beside the signed-off one
+stated_run = "python -m refcells.brokaw.trimtable --stated-kit, trim deck at tt, 3.3 V"
+stated_target_v = 1.192200
+stated_target_code = 27.96
+stated_least_tc_ppm = 2.556
+# the tester's correction of the target from first-silicon correlation, in mV; only the
+# tester's command line reads it, so no sign-off figure moves with it
+silicon_offset_mv = 0.0

@@ -66,6 +66,21 @@ Unit mismatch moves the major-carry step by a sigma of 32.6 ohm, 0.34 mV at tt a
 
 The mirror devices have a threshold mismatch of 12 mV um over the root of their gate area (8 fingers of 16/8 um). At gm/ID = 13.77 /V (ngspice, tt, 27 C) the mirror's current error has a sigma of 0.73%. A mirror error e moves Vref by -0.495 V times e, so the mirror adds 3.61 mV of sigma. The resistor ratio (area law 4.64% um) has a sigma of 1.38%, 6.38 mV, and the NPN saturation-current ratio 0.50%, 2.49 mV. The expected Vref sigma is 7.74 mV, so three sigma is 23.2 mV against half the trim range at tt and 27 C, 33.2 mV. The trim target lies at code 15.95 of the design table, 32.3 mV inside the nearer end of the range at the same LSB, so the range holds three sigma on each side of the target.
 
+## Resistor temperature coefficient
+
+The branch current is delta VBE / R1. With the body of R1 flat, as ngspice takes it, the current at tt goes as T^1.082 between -40 and 125 C, close to PTAT. With the coefficient that the model file states, R1 falls from 16.48 to 10.99 kohm over the same range and the current goes as T^1.839. The drop across R2 then rises faster than PTAT, so less of it is needed against VBE1: the least-TC target moves from 1223.2 to 1200.2 mV at 27 C, 23.1 mV down. The sign-off judges the kit as ngspice applies it, so the signed-off trim target stays the one without the coefficient.
+
+The signed-off target of the design table (1217.9 mV) lies 34.2 mV below the top of the 27 C range (code 0) and 32.3 mV above its bottom (code 31). The stated coefficient's target of the design table (1192.2 mV, from the trim deck on the coefficient copy of the kit) lies 6.6 mV above the bottom. A move of the range towards it takes the same amount from the signed-off target's room on the top side, where three sigma of the hand's spread is 23.2 mV. R2's fixed part moves only in splits of whole units; those with the design's series units and two parallel groups that lower R2 move the range at tt and 27 C by:
+
+| parallel groups | move (mV) |
+|---|---|
+| 2, 4 | -9.34 |
+| 2, 5 | -14.94 |
+| 2, 6 | -18.68 |
+| 3, 3 | -18.68 |
+
+A wider LSB widens the range on both sides. The hand's three-sigma major carry at tt and 125 C is 3.85 mV, so the LSB may grow by at most 3.8% before it reaches the specification's 4 mV step limit.
+
 ## Schematic operating point
 
 The block's schematic (`xschem/brokaw.sch`, netlisted by `make views`) at mid-scale, with the bias outputs held at 1 V, from `refcells/brokaw/probe.py`. Each cell gives the hand value, then ngspice's. The hand puts both collectors one VSG of the mirror below vdd, with VSG from the device probe at the hand's branch current. Base-collector bias is vref less the collector, so a negative value is reverse bias. The margin of a PMOS is its source-drain voltage over its saturation voltage, for one finger of each device.
