@@ -12,7 +12,11 @@ Finding 11 was found while the NPN array was drawn, and its fix is covered by
 the sign-off run ``signoff run signoff/brokaw.toml``. Findings 12 to 14 come
 from a review of the second plan, by reading and short ngspice C-V runs, and
 findings 15 to 19 from a review of the third plan, by reading, with the figures
-of findings 15 and 16 from a ``signoff sim`` run made at that review.
+of findings 15 and 16 from a ``signoff sim`` run made at that review. Findings
+25 to 30 come from a review of the fourth plan, by reading and with runs on a
+copy of the kit. Findings 20 to 24 concern the datasheet, the noise bench, the
+crossing study, the Verilog-A model and the LEF, and join the table with those
+parts.
 
 All five primitives are built, and the block's schematic
 (``xschem/brokaw.sch``) places them with its compensation. The NPN common-centroid array
@@ -359,6 +363,110 @@ covering run exists and passes.
        Vref falls from 1.2178 to 1.1056 V at mid-scale at tt, the code clamps
        at 0, and the sign-off run on commit 918cfab reads tc_trimmed at
        232.0 to 234.9 ppm/C at the five corners.
+   * - 25
+     - The signed-off trim target rests on the simulator dropping the
+       resistor's stated temperature coefficient.
+     - high
+     - ngspice applies none of res_xhigh_po's stated coefficient, because the
+       body is a behavioural resistor. With the body as a plain resistor
+       carrying tc1 and tc2, the extracted block reads 71.2 / 75.7 /
+       68.8 ppm/C at tt / ss / ff at the signed-off target, and its least TC
+       comes 25.9 mV lower.
+     - The binding rows stay judged on the kit as it is. A study measures the
+       temperature figures both ways on the same samples, a tester's offset
+       allows first-silicon correlation, and the documents give both
+       figures.
+     - The ``make tc-study`` table; the hand-analysis shift test.
+     - Covered outside CI. ``make tc-study`` on commit 852f1d0
+       (``doc/tc_study.md``) reads, at the signed-off target, 71.16 / 71.28 /
+       68.46 / 70.18 / 74.75 ppm/C at tt / ss_cold / ff_hot / fs_hot /
+       sf_cold with the coefficient and 13.37 to 14.22 ppm/C without it. The
+       least TC at tt is 2.68 ppm/C at code 28 (1.1921 V at 27 C), 25.6 mV
+       below the zero copy's (1.2177 V). Over the 40 samples the trimmed TC
+       is 44.0 to 91.3 ppm/C with the coefficient, 38 of 40 over 50 ppm/C,
+       and 12.9 to 27.4 ppm/C without it. The README gives both figures
+       beside the trimmed TC. Nothing in it gates.
+   * - 26
+     - Moving the trim range towards the stated coefficient's target uses up
+       trim_range_mc's margin.
+     - high
+     - The lowest trim_range_mc samples sit on the top side (sample 37:
+       14.67 mV). Whole-unit splits of R2 move the range by -9.24 mV ([2, 4])
+       or -14.79 mV ([2, 5]); a move of 11 mV leaves 2.53 sigma, so a new
+       draw of 40 samples fails about one time in five.
+     - The range keeps, on the signed-off side, three times the larger of the
+       hand and measured sigma plus the mean; the LSB grows by at most 3.9%.
+     - trim_range_mc in the sign-off; ``make mc SAMPLES=300`` with the
+       top-side margin's mean minus three sigma at least zero.
+     - Covered: the range is not moved. The signed-off target lies 34.2 mV
+       below the top of the 27 C range. Three times the larger sigma (the
+       sign-off's 8.80 mV over its 40 samples, against the hand's 7.74 mV)
+       plus the mean offset of 0.95 mV is 27.4 mV, so the range may move by
+       at most 6.8 mV. The smallest move of a whole-unit split is 9.34 mV
+       (``doc/hand_analysis.md``, Resistor temperature coefficient). The LSB
+       may grow by 3.8% at most by the hand's carry sigma, which would widen
+       the range by about 1.3 mV on each side, and was not taken. trim_range_mc
+       is unchanged in the sign-off, and ``make mc SAMPLES=300`` was not run
+       again, because the block did not change.
+   * - 27
+     - The coefficient copy of the library draws other mismatch samples than
+       the stock one.
+     - high
+     - At 27 C and code 16, seed 21 reads 1.215860 V stock and 1.194365 V with
+       the coefficient copy, so a worst sample of the copy is a new draw, not
+       the coefficient.
+     - A zero twin with the same plain-resistor line and both coefficients
+       multiplied by zero gives the column without the coefficient.
+     - The library writer's test: one seed within 0.5 mV in both copies.
+     - Covered. ``tests/test_kitcopy.py`` reads seed 21 at tt, code 16 and
+       27 C on the schematic at 1.225303 V in the coefficient copy and
+       1.225149 V in the zero copy, and the stock kit reads 1.212919 V with
+       the same seed. In ``doc/tc_study.md`` the 40 readings at mid-scale have
+       a mean of 1.21712 and 1.21728 V and a sigma of 7.26 and 7.25 mV in the
+       two copies, and the worst trim_range_mc sample is sample 20 in both.
+   * - 28
+     - A silicon target cannot be set, because the trim bench and the table
+       generator both own the target.
+     - high
+     - The bench's post script reads target_v from the design table, and the
+       trim-table generator rewrites it from the stock run.
+     - A silicon offset in its own key, read only by the tester's command
+       line; the bench's figures never read it and the generator keeps it.
+     - Tests: bench figures unchanged with an offset of -25.8 mV; code 28 for
+       a nominal reading with it; the key kept by the generator.
+     - Covered. ``silicon_offset_mv`` in the design table's [trim] section is
+       read only by ``refcells.trim.tester``, which the command line calls.
+       ``tests/test_trim_routine.py`` shows the post script's lines equal with
+       an offset of -25.8 mV, code 28 picked for the nominal reading with it,
+       and the generator keeping it and the stated target when it rewrites
+       the section.
+   * - 29
+     - The study as first ordered would write a runner that duplicates
+       ``signoff sim``.
+     - medium
+     - signoff takes its models from PDK_ROOT, so ``signoff sim`` with
+       PDK_ROOT at a copy runs the project's own benches on it.
+     - ``make tc-study`` calls ``signoff sim`` with PDK_ROOT at each copy, and
+       the table generator reads only values.csv.
+     - The target's tt line gives 71.2 ppm/C.
+     - Covered. ``refcells/tcstudy.py`` reads only the two runs'
+       spec/values.csv, and the tt line of ``doc/tc_study.md`` reads
+       71.16 ppm/C at the signed-off target with the coefficient.
+   * - 30
+     - A hand-against-simulation test of the absolute target within 3 mV
+       fails on today's numbers.
+     - medium
+     - The hand target is 1223.2 mV against 1217.9 mV simulated without the
+       coefficient and 1200.2 against 1192.0 mV with it, past the hand
+       analysis's own 0.3% agreement.
+     - Compare the shift within 25% and each absolute target within 1%.
+     - pytest against the committed second-simulation table.
+     - Covered. ``tests/test_hand.py`` compares the hand's least-TC targets,
+       1223.2 and 1200.2 mV, with ``doc/tc_study.csv``'s 1217.7 and
+       1192.1 mV (0.45% and 0.68%), and the shift, 23.1 against 25.6 mV
+       (10%). It also holds the hand's exponent of the branch current, 1.082
+       without and 1.839 with the coefficient, to that of ibias_a in the
+       study, 1.060 and 1.805, within 0.05.
 
 Follower base current (finding 1)
 ---------------------------------

@@ -9,10 +9,11 @@ On first use both commands make `.venv` with `python3.11`, called by that name, 
 
 refcells is a reference-and-bias layout kit for SKY130. The Python package `refcells` writes Magic Tcl, SPICE subcircuits and xschem symbols for a small set of layout primitives, and the kit's block, `brokaw`, is a trimmed 3.3 V Brokaw bandgap reference built only from those primitives.
 
-The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17 (last line SIGNOFF OPEN, so nothing is signed off; see CI time for the clean-clone runs):
+The goal is a block signed off over five process corners and 40 mismatch samples on its extracted netlist. It is not there yet. What holds today, in the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17, whose binding figures the run on commit 00fb28d repeats to the digit (last line SIGNOFF OPEN in both, so nothing is signed off; see CI time for the clean-clone runs):
 
 - The block has a layout (Block layout), drawn from the schematic's netlist, and it is clean in drc, lvs and pex (`brokaw`: 217 devices and 10 ports match). Every row is judged on its extracted netlist.
 - On the extracted block, every binding row but model_tracking is met at every corner, and the Monte Carlo rows tc_trimmed_mc, trim_range_mc and trim_step_mc are met over the 40 samples (see Figures). The part is trimmed at 27 C by the one-point routine in `refcells/trim.py`, and the trim bench reads the trimmed TC at 13.4 to 15.4 ppm/C at the corners. All six faults are caught on the extracted block.
+- The trimmed TC above is ngspice's, which applies none of the temperature coefficient that the kit's model file states for res_xhigh_po. In a second simulation with that coefficient (Resistor temperature coefficient, `make tc-study`), the part trimmed to the signed-off target reads 68.5 to 74.8 ppm/C at the corners and 44.0 to 91.3 ppm/C over 40 samples, against 50 ppm/C, and the target of least TC lies 25.6 mV lower. A tester's offset in the design table can move the target after first silicon without a new design.
 - model_tracking is not measured, because the Verilog-A model is not written.
 - The nine cells that the block places, the NPN array bare and the block pass drc, lvs and pex (10 of 10 items each). Those checks leave out what the run's notes say: the antenna rules are not run, the density rules are not run (they run only on cells marked for them, and none is), and the extraction holds capacitances only, with no wire resistance.
 - The block is 387.39 x 203.44 um (78,809 um2), which misses the stretch row area (40,000 um2).
@@ -161,9 +162,9 @@ The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 t
 | trim[4:0] | input | 0 V or vdd | the trim code, trim[4] the most significant bit; each pin is the gate of an nfet_g5v0d10v5 switch and draws no DC current. A high bit closes its switch, shorts its segment of R2, and lowers vref. Mid-scale, code 16 (trim[4] high, the rest low), is the untrimmed part. Only levels at the rails were simulated; a level between them leaves the switch partly on |
 | ibias_a, ibias_b | output, current sourced from vdd | into a node held between 0.5 and 2.0 V; the tempsweep bench holds both at 1.0 V | two copies of the core's branch current, from single pfet_g5v0d10v5 devices with no cascode: the current changes by 3.8 to 7.5% from 0.5 to 2.0 V (stretch row bias_load_step, missed) |
 
-The trim step between adjacent codes is 2.15 mV at tt, 27 C and 3.3 V, over a range of 66.6 mV for the 32 codes (Trim-code sweep). A part is trimmed by one reading of vref at 27 C at mid-scale, which `python -m refcells.trim READING SUPPLY` turns into a code (Trim routine and trim bench); after that trim the box TC over -40 to 125 C reads 13.4 to 15.4 ppm/C at the five corners and at most 21.1 ppm/C over the 40 mismatch samples, against 50 ppm/C. Untrimmed, at mid-scale, the box TC reads 13.2 to 14.4 ppm/C at the five corners and three supplies.
+The trim step between adjacent codes is 2.15 mV at tt, 27 C and 3.3 V, over a range of 66.6 mV for the 32 codes (Trim-code sweep). A part is trimmed by one reading of vref at 27 C at mid-scale, which `python -m refcells.trim READING SUPPLY` turns into a code (Trim routine and trim bench); after that trim the box TC over -40 to 125 C reads 13.4 to 15.4 ppm/C at the five corners and at most 21.1 ppm/C over the schematic's 40 mismatch samples (25.6 ppm/C over the extracted block's), against 50 ppm/C. Untrimmed, at mid-scale, the box TC reads 13.2 to 14.4 ppm/C at the five corners and three supplies. These are ngspice's figures, with no temperature coefficient on the resistors. With the coefficient that the kit's model file states, the same trim reads 68.5 to 74.8 ppm/C at the corners and 44.0 to 91.3 ppm/C over 40 samples (Resistor temperature coefficient), and a tester would move the target by the design table's silicon offset once first silicon shows it.
 
-The tempsweep bench prints ibias_27_ua, ibias_a's current at 27 C with its node at 1.0 V, and idd_max_ua, the most supply current over -40 to 125 C, which always falls at 125 C. ibias_b's device is the same size as ibias_a's and is held at the same 1.0 V, but no bench prints its current. The supply current includes both bias outputs.
+The tempsweep bench prints ibias_27_ua, ibias_a's current at 27 C with its node at 1.0 V, and idd_max_ua, the most supply current over -40 to 125 C, which always falls at 125 C. It also prints the supply current and each bias output's current at -40, 27 and 125 C (idd_m40_ua to ibias_b_125_ua), which the project's own stretch rows read at 3.3 V. The supply current includes both bias outputs.
 
 | corner | ibias_27_ua at 2.7 / 3.3 / 3.6 V | idd_max_ua at 2.7 / 3.3 / 3.6 V |
 |---|---|---|
@@ -173,7 +174,17 @@ The tempsweep bench prints ibias_27_ua, ibias_a's current at 27 C with its node 
 | fs_hot | 4.57 / 4.67 / 4.71 | 31.5 / 32.4 / 32.9 |
 | sf_cold | 3.48 / 3.56 / 3.60 | 23.4 / 24.1 / 24.4 |
 
-The specification's supply_current row (at most 60 uA) is read at 3.3 V; at 3.6 V the most is 32.9 uA, at fs_hot. The branch current, and so the bias outputs, is in the design proportional to absolute temperature (delta VBE over R1), but no bench prints the bias current at other temperatures.
+The specification's supply_current row (at most 60 uA) is read at 3.3 V; at 3.6 V the most is 32.9 uA, at fs_hot. The branch current, and so the bias outputs, rises with temperature as delta VBE over R1. At 3.3 V on the extracted block (the sign-off run on commit 00fb28d):
+
+| corner | ibias_a at -40 / 27 / 125 C (uA) | supply current at -40 / 27 / 125 C (uA) |
+|---|---|---|
+| tt | 3.08 / 4.06 / 5.44 | 17.9 / 21.9 / 27.7 |
+| ss_cold | 2.73 / 3.56 / 4.75 | 15.7 / 19.1 / 24.1 |
+| ff_hot | 3.46 / 4.66 / 6.31 | 20.7 / 25.5 / 32.4 |
+| fs_hot | 3.47 / 4.67 / 6.32 | 20.7 / 25.6 / 32.4 |
+| sf_cold | 2.73 / 3.56 / 4.75 | 15.6 / 19.1 / 24.1 |
+
+ibias_b reads the same as ibias_a to every digit printed, since both devices are alike and held at 1.0 V. The currents go as about T^1.06 here, and as T^1.8 with the resistors' stated temperature coefficient, which takes ibias_a to 6.94 uA at tt and 125 C and the supply current to 40.7 uA at fs_hot (Resistor temperature coefficient).
 
 ## Compensation
 
@@ -185,14 +196,14 @@ The loop is broken at the core's bases. The loop bench finds them by connectivit
 
 | bench | kind | prints | rows | runs in the sign-off | time of one run |
 |---|---|---|---|---|---|
-| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 1.2 s |
+| tempsweep | deck from `xschem/tb_tempsweep.sch` with `refcells/brokaw/tempsweep.py`: two DC sweeps of temperature out from 25 C, to 125 C and to -40 C in 5 C steps, at mid-scale, bias outputs into 1.0 V, each point checked and solved again as in the trim-code sweep | vref_min_v, vref_max_v, vref_27_v, tc_ppm, idd_max_ua, ibias_27_ua, and idd, ibias_a and ibias_b at -40, 27 and 125 C (idd_m40_ua ... ibias_b_125_ua) | vref_untrimmed_low, vref_untrimmed_high, supply_current; the Monte Carlo stretch rows and the project's current rows | 55 (10 corner and supply runs, 5 at 3.3 V, 40 mismatch samples at tt) | 1.2 s |
 | psrr | deck from `xschem/tb_psrr.sch`: AC from vdd, then AC current into vref | psrr_1k_db, psrr_10k_db, psrr_100k_db (positive dB of rejection), zout_1k_ohm | psrr_1k, output_impedance | 35 | 0.5 s |
 | loop | command `refcells/brokaw/loop_bench.py`: a copy of the sign-off netlist with the core's bases on a Tian probe (double injection) | pm_deg, ugf_khz, gm_db | loop_phase_margin | 10 (each corner at 0 and 10 pF) | 0.6 s |
 | startup | deck from `xschem/tb_startup.sch` with `refcells/brokaw/startup.py` after it: the supply ramps from 0 V to the corner's vdd over tramp with no initial conditions | vref_final_v, tramp_us, crossing_us, settle_us | startup | 15 (each corner at 1 us, 30 us and 1 ms) | 3.5 s (1 us ramp) |
 | linestep | deck from `xschem/tb_linestep.sch` with `refcells/brokaw/linestep.py`: vdd 2.7 V, up to 3.6 V and back down, in 1 us ramps between 200 us plateaus, at mid-scale | linereg_mv_per_v, dev_mv, settle_us | line_regulation | 5 | 8.6 s |
 | loadstep | deck from `xschem/tb_loadstep.sch` with `refcells/brokaw/loadstep.py`: both bias outputs' load sources 0.5 V, up to 2.0 V and back down, in 1 us ramps between 200 us plateaus | ibias_change_pct, vref_dev_mv, settle_us | bias_load_step | 5 | 9.0 s |
 | trimsweep | deck from `xschem/tb_trimsweep.sch` with `refcells/brokaw/trimsweep.py`: an operating point from the nodeset at each of the 32 codes in one control loop | step_max_mv, step_min_mv, carry_mv, range_mv | trim_step, trim_step_mc, trim_monotonic | 65 (each corner at 2.7 and 3.6 V and at -40 and 125 C, and at its own point, and 40 mismatch samples at tt, 125 C and 3.6 V) | 5.6 s |
-| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code in two DC sweeps of temperature out from 27 C, to -40 C in 8.375 C steps and to 125 C in 12.25 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow | 45 (5 corners and 40 mismatch samples at tt) | 19.3 s |
+| trim | deck from `xschem/tb_trim.sch` with the trim routine `refcells/trim.py` after it: every code in two DC sweeps of temperature out from 27 C, to -40 C in 8.375 C steps and to 125 C in 12.25 C steps, in one run a part | code, clamped, reading_v, expected_error_mv, error_mv, tc_ppm, margin_mv, bow_pct, least_code, least_tc_ppm, least_vref_v, stated_code, stated_tc_ppm, stated_margin_mv | tc_trimmed, tc_trimmed_mc, trim_range, trim_range_mc, curvature_bow; the project's trim rows | 45 (5 corners and 40 mismatch samples at tt) | 19.3 s |
 
 The times are single ngspice runs at tt on the extracted block, each on one idle thread of this machine with ngspice set up as the sign-off sets it, with the kit's library loading included, rerun from the run folders of the sign-off run on commit 8945d17. The loop bench's time is its command's, with its one ngspice run.
 
@@ -257,8 +268,12 @@ The part is trimmed at test by one reading of vref at 27 C with the trim code at
 | target vref at 27 C | 1.217895 V (code 15.95) |
 | code 0 / 16 / 31 at 27 C | 1.252140 / 1.217787 / 1.185577 V |
 | LSB at 27 C | 2.15 mV |
+| stated coefficient's target at 27 C (`stated_target_v`) | 1.192200 V (code 27.96, 2.56 ppm/C) |
+| tester's silicon offset (`silicon_offset_mv`) | 0.0 mV |
 
-The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the reading, the code and the sweep share one mismatch draw) runs two DC sweeps of temperature for every code, out from 27 C to -40 C in 8 steps of 8.375 C and to 125 C in 8 steps of 12.25 C, mid-scale first, so that its 27 C point is the tester's reading. The first point of each sweep is an operating point solved from the nodeset. ngspice sets every junction afresh for it, and `tests/test_trim_bench.py` shows it gives the same vref to the last digit, in the same number of iterations, after a reset as after another code's op or temperature sweep, so the codes share one loaded circuit and only a point solved again starts with a reset. Each temperature point costs about 15 ms on the extracted block, which is most of a run, so the grid has 17 temperatures. At tt on the extracted block the box TC of the picked code reads 13.49 ppm/C on this grid and 13.56 ppm/C on a 5 C grid (`signoff sim` of the two decks, not sign-off runs). Its post script is the same routine: it picks the code from the mid-scale reading and prints code, clamped, reading_v, expected_error_mv, error_mv (the trimmed vref at 27 C less the target), tc_ppm (the box TC of the picked code over the whole range, against its 27 C value), margin_mv (how far inside the 27 C range of the 32 codes the target lies, negative outside) and bow_pct (the peak-to-peak of the picked code as a share of its 27 C value). Every point is checked against 0 V to the supply and against its neighbours in temperature and code, and a suspect is solved again by four methods in turn: gmin stepping, source stepping, a transient from its operating point, and a power-up from zero (see the design review, finding 15). A point that stays false makes the run print figures that fail every row, with the reason, rather than stop.
+The same section holds the target that the trim deck gives on the coefficient copy of the kit (Resistor temperature coefficient), written by `.venv/bin/python -m refcells.brokaw.trimtable --stated-kit KIT`, where KIT is the coefficient copy's PDK_ROOT; the generator refuses any other kit there and keeps the stated keys when it runs without the option. It also holds the tester's silicon offset, which only the tester's command line reads: `python -m refcells.trim READING SUPPLY` trims to the target plus the offset and says so when the offset is not zero. The trim bench and the generator never change with the offset, and the generator writes it back as it found it.
+
+The trim bench (`xschem/tb_trim.sch`, one ngspice run a part, so that the reading, the code and the sweep share one mismatch draw) runs two DC sweeps of temperature for every code, out from 27 C to -40 C in 8 steps of 8.375 C and to 125 C in 8 steps of 12.25 C, mid-scale first, so that its 27 C point is the tester's reading. The first point of each sweep is an operating point solved from the nodeset. ngspice sets every junction afresh for it, and `tests/test_trim_bench.py` shows it gives the same vref to the last digit, in the same number of iterations, after a reset as after another code's op or temperature sweep, so the codes share one loaded circuit and only a point solved again starts with a reset. Each temperature point costs about 15 ms on the extracted block, which is most of a run, so the grid has 17 temperatures. At tt on the extracted block the box TC of the picked code reads 13.49 ppm/C on this grid and 13.56 ppm/C on a 5 C grid (`signoff sim` of the two decks, not sign-off runs). Its post script is the same routine: it picks the code from the mid-scale reading and prints code, clamped, reading_v, expected_error_mv, error_mv (the trimmed vref at 27 C less the target), tc_ppm (the box TC of the picked code over the whole range, against its 27 C value), margin_mv (how far inside the 27 C range of the 32 codes the target lies, negative outside) and bow_pct (the peak-to-peak of the picked code as a share of its 27 C value). It also prints least_code, least_tc_ppm and least_vref_v (the part's own code of least box TC, that TC and the code's 27 C vref, the lower code on a tie), and stated_code, stated_tc_ppm and stated_margin_mv (the same reading trimmed to the stated coefficient's target), which only the project's own stretch rows read. Every point is checked against 0 V to the supply and against its neighbours in temperature and code, and a suspect is solved again by four methods in turn: gmin stepping, source stepping, a transient from its operating point, and a power-up from zero (see the design review, finding 15). A point that stays false makes the run print figures that fail every row, with the reason, rather than stop.
 
 | corner | code | tc_ppm | error_mv | margin_mv | bow_pct | points solved again |
 |---|---|---|---|---|---|---|
@@ -274,7 +289,7 @@ Over the 40 mismatch samples at tt on the extracted block the mid-scale reading 
 
 ### Figures
 
-Figures on the extracted block, from the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17 (SIGNOFF OPEN), whose rows are those of the clean-clone run of `.ci/run` on the same sources (CI time):
+Figures on the extracted block, from the sign-off run `signoff run signoff/brokaw.toml` on commit 8945d17 (SIGNOFF OPEN), whose rows are those of the clean-clone run of `.ci/run` on the same sources and of the sign-off run on commit 00fb28d, which added the project's own stretch rows (Resistor temperature coefficient) and changed no binding figure:
 
 | row | limit | worst | where | range |
 |---|---|---|---|---|
@@ -317,6 +332,45 @@ The 40-sample rows run in every sign-off with the seeds 1 to 40 at tt, each samp
 
 No sample missed a limit, no run was voided, and no point of the 300 trim, trimsweep and tempsweep runs stayed false. In the 40 samples of the sign-off on the extracted block the worst are tc_trimmed_mc 25.57 ppm/C (sample 1), trim_range_mc 14.67 mV (sample 37) and trim_step_mc 3.609 mV (sample 31) (see Figures). The mid-scale reading at 27 C has a sigma of 7.65 mV over the 300 samples and 8.80 mV over the 40, beside the hand analysis's 7.74 mV, so three sigma is 23 to 26 mV against a target that lies 32.3 mV inside the lower end of the trim range at 27 C and 34.2 mV inside the upper end. Seed 256, whose target lies least inside the range (8.46 mV), is also the sample whose untrimmed vref falls lowest over temperature (1.1851 V). Before the layout, `make mc SAMPLES=300 JOBS=6` on the schematic (commit 117b923) read at worst 29.35 ppm/C (seed 192), 10.49 mV (seed 262) and 3.694 mV (seed 242); the extracted block draws other mismatch from the same seeds, because its devices come in another order.
 
+## Resistor temperature coefficient
+
+ngspice applies none of the temperature coefficient that the kit's model file states for the body of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per K, tc2 = 2.7e-6 per K2, about -2.4e-3 per K), because with the combined library the body is a behavioural resistor that carries the voltage coefficient. Every figure of the sign-off therefore has resistors without a temperature coefficient, and the sign-off judges the kit as it is. With the stated coefficient the branch current rises faster than PTAT (as T^1.84 between -40 and 125 C, against T^1.08, in `doc/hand_analysis.md`), and the target of least TC moves down.
+
+`make tc-study` measures this. `python -m refcells.kitcopy DIR` writes two copies of the kit outside the repository (`/tmp/refcells-tc-kits` by default, `TC_KITS=...` to move it), read from the kit's own files. In both, the body line of res_xhigh_po is a plain resistor, which drops the body's voltage coefficient. The coefficient copy carries the tc1 and tc2 of the model card, and the zero copy the same expressions multiplied by zero, so that both copies draw the same mismatch samples (the stock line, or a literal zero, draws others). Everything else in each copy is a copy of the combined library or a link to the kit's own folders. The target then runs `signoff sim signoff/brokaw.toml trim tempsweep trimsweep psrr` with PDK_ROOT at each copy, on the extracted block at the five corners and over the 40 samples, and `refcells/tcstudy.py` writes `doc/tc_study.md` and `doc/tc_study.csv` from the two runs' values.csv alone. The study is no sign-off, CI does not run it, and nothing in it gates. Its last run, on commit 852f1d0, took 5 min 17 s on eight threads.
+
+| figure (zero copy / coefficient copy) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| box TC at the signed-off target (ppm/C) | 13.71 / 71.16 | 14.22 / 71.28 | 13.65 / 68.46 |
+| box TC at the stated coefficient's target (ppm/C) | 71.95 / 2.68 | 69.46 / 1.57 | 72.15 / 5.07 |
+| code of least TC, its 27 C vref | 16, 1.2177 V / 28, 1.1921 V | 16, 1.2189 V / 29, 1.1912 V | 16, 1.2169 V / 28, 1.1912 V |
+
+Over the 40 samples at tt, the part trimmed to the signed-off target reads 12.9 to 27.4 ppm/C without the coefficient and 44.0 to 91.3 ppm/C with it, 38 of the 40 over 50 ppm/C. The stated coefficient's target lies 6.6 mV above the bottom of the nominal part's 27 C range. With the coefficient, 33 of the 40 samples hold it inside their range and reach 3.0 to 20.3 ppm/C when trimmed to it, and the 7 others clamp at code 31 and still read at most 21.3 ppm/C. Without the coefficient the same trim reads 53.2 to 83.0 ppm/C, so the offset must not be set before silicon shows the coefficient. The supply current at 125 C rises from 27.6 to 35.4 uA at tt (40.7 uA at worst, at fs_hot, against 60 uA), the bias outputs from 5.43 to 6.94 uA, and the worst PSRR at 1 kHz falls from 47.14 to 45.72 dB (ss_cold, -40 C, 3.6 V). The hand analysis puts the shift of the least-TC target at 23.1 mV against the study's 25.6 mV, and `tests/test_hand.py` holds the two within 25% and each target within 1%. `doc/tc_study.md` has every row both ways.
+
+The trimmed-TC figures of this README are ngspice's without the stated coefficient. Beside each, the second simulation's figure is the one above.
+
+### Setting the target after first silicon
+
+The signed-off target stays the one without the coefficient, and the tester's offset (`silicon_offset_mv` in the design table's [trim] section, 0.0 today) moves it. First-silicon correlation sets it: a few parts are trimmed to the signed-off target, their vref is measured at -40, 27 and 125 C at the trimmed code and at codes on either side, and the 27 C vref at which their box TC is least is taken against the signed-off target. If the stated coefficient holds, this is about -25.7 mV (1.1922 V, the design table's `stated_target_v`), and `python -m refcells.trim 1.217787 3.3` then picks code 28 for the nominal reading instead of code 16. The offset is read by nothing but the tester's command line, so it changes no sign-off figure and survives a regeneration of the trim table.
+
+### Trim range
+
+The range was not moved towards the stated coefficient's target. On the signed-off side it must keep three times the larger of the hand and the measured sigma of the 27 C reading plus the measured mean offset: 3 x 8.80 mV (the sign-off's 40 samples, against the hand's 7.74 mV) + 0.95 mV = 27.4 mV, and the signed-off target lies 34.2 mV below the top of the range, so the range could move down by at most 6.8 mV. R2's fixed part moves only in splits of whole units, and the smallest of those that lowers R2 moves the range by 9.34 mV (parallel groups of 2 and 4 in place of 2 and 3, `doc/hand_analysis.md`). A wider LSB widens the range on both sides, but the hand's three-sigma carry allows only 3.8% more, about 1.3 mV at the bottom of the range, which was not worth the step margin. With the range as it stands, the stated target lies inside the range of 33 of the 40 samples (above).
+
+### The project's own stretch rows
+
+`signoff/brokaw.toml` adds stretch rows of its own that read the figures of the study from runs that the specification's rows already make, so they add no run to the sign-off. Their limits are the project's goals, not the specification's, and they gate nothing.
+
+| row | figure | goal |
+|---|---|---|
+| tc_least, tc_least_code, tc_least_vref | trim.least_tc_ppm, least_code, least_vref_v at the five corners | at most 50 ppm/C; code 1 to 30, so that the best code is off the range's ends; 1.17 to 1.27 V |
+| tc_stated_target, tc_stated_target_mc | trim.stated_tc_ppm at the corners and over 40 samples | at most 50 ppm/C |
+| trim_range_stated_mc | trim.stated_margin_mv over 40 samples | at least 0 mV |
+| trim_reading_mc | trim.reading_v over 40 samples | 1.17 to 1.27 V |
+| supply_current_m40, _27, _125 | tempsweep.idd_m40_ua, idd_27_ua, idd_125_ua at 3.3 V | at most 60 uA |
+| ibias_a_m40, _27, _125 and ibias_b_m40, _27, _125 | tempsweep.ibias_a_m40_ua ... ibias_b_125_ua at 3.3 V | 2 to 8 uA, a window for a neighbouring block's bias |
+
+On the stock kit the three stated-target rows are missed (see Listed misses), because they show a part trimmed to the stated coefficient's target in a simulator that drops the coefficient.
+
 ## Listed misses
 
 A fault draw at review took 8 faults with a new seed from the block's schematic netlists and applied each to the ring netlist copy that reaches the decks. Its four survivors are listed below with the reason each survived. The draw is a score, not a gate; its script is not in this repository, and its figures are the review's, not rerun here.
@@ -340,6 +394,12 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | a dummy of the NPN array tied by a top-level wire to a net that reaches no active unit and no n-tap ring (a trim gate, sb or cz) is not seen by the structure check | `refcells/checks/structure.py` | LVS of the block would fail on such a wire |
 | the loop bench finds the core's bases on nets named vref, c1 and c2; an extraction with wire resistance (`parasitics = "rc"`) would split vref into pieces and stop the bench with an error | `refcells/brokaw/loop_bench.py` | the block is extracted with capacitances only |
 | the trim deck's DC temperature sweeps on the extracted block fall onto false points (vref as far off as -33 V) at every corner, 7 to 19 points solved again a corner and up to 34 a sample | `xschem/tb_trim.sch` | every such point is solved again and none stayed false in the sign-off run on commit 8945d17. At tt sample 11 of the clean-clone run of commit f9a83fb, the transient from the operating point of a false point (-1.57 V) stopped on a time step too small and voided the run; the transient now runs only from a point inside 0 V to the supply, which the sample's deck passed when run again, but no pytest case holds that point |
+| the stretch rows tc_stated_target (69.1 to 71.8 ppm/C at the corners), tc_stated_target_mc (48.9 to 85.0 ppm/C, 39 of 40 samples over 50) and trim_range_stated_mc (down to -7.06 mV, 6 of 40 samples outside) are missed in the sign-off | `signoff/brokaw.toml`, the project's own rows | by design on the stock kit, which drops the stated coefficient: they show what the tester's offset would do to a part whose resistors have no coefficient, which is why the offset waits for first silicon |
+| with the stated coefficient, the signed-off target gives 68.5 to 74.8 ppm/C at the corners and 44.0 to 91.3 ppm/C over 40 samples, against 50 ppm/C | `doc/tc_study.md`, a second simulation and no row | the sign-off judges the kit as it is; the tester's offset is the remedy, and 7 of the 40 samples cannot reach the stated target inside the range (they clamp at code 31 and read 3.9 to 21.3 ppm/C) |
+| with the stated coefficient, PSRR at 1 kHz falls to 45.72 dB at ss_cold, -40 C, 3.6 V, 0.72 dB inside 45 dB | `doc/tc_study.md` | a second simulation, not judged by any row |
+| the zero copy drops the body's voltage coefficient, so the study's column without the coefficient is not the sign-off's: the nominal 27 C reading differs by 65 uV, and the copies draw other samples than the stock kit (worst tc_trimmed_mc 27.36 ppm/C in the zero copy, 25.57 ppm/C in the sign-off) | `refcells/kitcopy.py` | the two columns of the study share their samples, which is what the comparison needs |
+| the stated coefficient's target in the design table comes from the trim deck on the schematic at tt, as the signed-off target does, not from the extracted block | `refcells/brokaw/trimtable.py` | on the extracted block the coefficient copy's least-TC code at tt is 28 at 1.1921 V, 0.1 mV from the table's 1.1922 V |
+| the tempsweep deck records ibias_b in every re-solve method with the same lines as ibias_a, but only gmin stepping and the power-up are read by a test; ibias_a and ibias_b agree to every printed digit at 1.0 V, so only a written table and a run with ibias_b's node at 2.0 V tell the two columns apart | `tests/test_benches.py` | source stepping and the transient method are not tested for ibias_b on their own |
 
 ## Structure check
 
@@ -392,7 +452,10 @@ Each patch lives in `tests/faults/` and is registered as a `[[fault]]` in `signo
 | `.venv/bin/python -m refcells.brokaw.compensation doc/compensation.md` | runs the compensation study and writes `doc/compensation.md` |
 | `make mc SAMPLES=300` | runs the trim, trimsweep and tempsweep benches on the extracted block over more mismatch samples than CI through `signoff sim` (`JOBS` cores, all by default) and writes the least, median and worst of each row, with the seed of the worst, to `build/mc/table.md` and `table.csv` |
 | `.venv/bin/python -m refcells.brokaw.trimtable` | runs the trim deck on the typical part (tt, 3.3 V) and writes the `[trim]` section of the design table: the target and the 27 C value of every code |
-| `.venv/bin/python -m refcells.trim READING SUPPLY` | the tester's trim routine: the code for one 27 C reading of vref at mid-scale, with the error expected after trim |
+| `.venv/bin/python -m refcells.trim READING SUPPLY` | the tester's trim routine: the code for one 27 C reading of vref at mid-scale, with the error expected after trim, the target moved by the design table's silicon offset |
+| `make tc-study` | the resistor-coefficient study: writes the two kit copies (`TC_KITS`, default `/tmp/refcells-tc-kits`), runs `signoff sim` of the trim, tempsweep, trimsweep and psrr benches with PDK_ROOT at each, and writes `doc/tc_study.md` and `doc/tc_study.csv`; no sign-off |
+| `.venv/bin/python -m refcells.kitcopy DIR` | writes the coefficient and zero copies of the kit into DIR, outside the repository, and prints each one's PDK_ROOT and body line |
+| `.venv/bin/python -m refcells.brokaw.trimtable --stated-kit KIT` | also writes the stated_* keys of the [trim] section from the trim deck on the coefficient copy KIT |
 | `make check-structure` | runs the structure check (`refcells/checks/structure.py`) on every built ring and on the block |
 | `.venv/bin/python -m refcells.brokaw.layout build/netlist/brokaw.spice build/tcl/brokaw.tcl` | writes the block's Magic Tcl from its schematic netlist (`make views` runs it) and prints the floorplan and the pairs' lengths |
 | `.venv/bin/python -m refcells.picture GDS PNG --cell NAME` | renders a cell of a built GDS to a PNG of at most 400 kB in the kit's layer colours, with the commit in its caption and text chunks |
@@ -439,4 +502,5 @@ The trim runs still dominate the spec check, at 19.3 s a run at tt on one idle t
 | `doc/design_review.rst` | the findings against the design, their fixes and the runs that cover them |
 | `doc/hand_analysis.md` | the hand analysis beside ngspice, generated by `make hand` |
 | `doc/compensation.md` | the compensation study, generated by `refcells/brokaw/compensation.py` |
+| `doc/tc_study.md`, `doc/tc_study.csv` | the resistor-coefficient study, generated by `make tc-study` |
 | `signoff/pending` | every row, cell and fault that is not built or not met yet |
