@@ -267,10 +267,10 @@ def report(folder, path=None, target=None, table=None, stated=None):
     path is the design table, of which only the target, the nominal table and the stated
     target are read; target, table and stated, where given, stand in for them.
     """
-    default_target, default_table = constants(path)
-    target = default_target if target is None else target
-    table = default_table if table is None else table
-    stated = stated_target(path) if stated is None else stated
+    section = (design.load(path) if path else design.load()).trim
+    target = section.target_v if target is None else target
+    table = list(section.vref_27_v) if table is None else table
+    stated = section.stated_target_v if stated is None else stated
     sweep = read(Path(folder) / TABLE)
     counts = {"solved_again": sum(kind in (1, 3) for kind in sweep.state.values()),
               "confirmed": sum(kind == 3 for kind in sweep.state.values()),
