@@ -377,7 +377,7 @@ covering run exists and passes.
        allows first-silicon correlation, and the documents give both
        figures.
      - The ``make tc-study`` table; the hand-analysis shift test.
-     - Covered outside CI. ``make tc-study`` on commit 852f1d0
+     - Covered outside CI. ``make tc-study`` on commits 852f1d0 and 4ef9f76
        (``doc/tc_study.md``) reads, at the signed-off target, 71.16 / 71.28 /
        68.46 / 70.18 / 74.75 ppm/C at tt / ss_cold / ff_hot / fs_hot /
        sf_cold with the coefficient and 13.37 to 14.22 ppm/C without it. The

@@ -336,7 +336,7 @@ No sample missed a limit, no run was voided, and no point of the 300 trim, trims
 
 ngspice applies none of the temperature coefficient that the kit's model file states for the body of res_xhigh_po (tc1 = -1.47e-3 - 5e-7 rs per K, tc2 = 2.7e-6 per K2, about -2.4e-3 per K), because with the combined library the body is a behavioural resistor that carries the voltage coefficient. Every figure of the sign-off therefore has resistors without a temperature coefficient, and the sign-off judges the kit as it is. With the stated coefficient the branch current rises faster than PTAT (as T^1.84 between -40 and 125 C, against T^1.08, in `doc/hand_analysis.md`), and the target of least TC moves down.
 
-`make tc-study` measures this. `python -m refcells.kitcopy DIR` writes two copies of the kit outside the repository (`/tmp/refcells-tc-kits` by default, `TC_KITS=...` to move it), read from the kit's own files. In both, the body line of res_xhigh_po is a plain resistor, which drops the body's voltage coefficient. The coefficient copy carries the tc1 and tc2 of the model card, and the zero copy the same expressions multiplied by zero, so that both copies draw the same mismatch samples (the stock line, or a literal zero, draws others). Everything else in each copy is a copy of the combined library or a link to the kit's own folders. The target then runs `signoff sim signoff/brokaw.toml trim tempsweep trimsweep psrr` with PDK_ROOT at each copy, on the extracted block at the five corners and over the 40 samples, and `refcells/tcstudy.py` writes `doc/tc_study.md` and `doc/tc_study.csv` from the two runs' values.csv alone. The study is no sign-off, CI does not run it, and nothing in it gates. Its last run, on commit 852f1d0, took 5 min 17 s on eight threads.
+`make tc-study` measures this. `python -m refcells.kitcopy DIR` writes two copies of the kit outside the repository (`/tmp/refcells-tc-kits` by default, `TC_KITS=...` to move it), read from the kit's own files. In both, the body line of res_xhigh_po is a plain resistor, which drops the body's voltage coefficient. The coefficient copy carries the tc1 and tc2 of the model card, and the zero copy the same expressions multiplied by zero, so that both copies draw the same mismatch samples (the stock line, or a literal zero, draws others). Everything else in each copy is a copy of the combined library or a link to the kit's own folders. The target then runs `signoff sim signoff/brokaw.toml trim tempsweep trimsweep psrr` with PDK_ROOT at each copy, on the extracted block at the five corners and over the 40 samples, and `refcells/tcstudy.py` writes `doc/tc_study.md` and `doc/tc_study.csv` from the two runs' values.csv alone. The study is no sign-off, CI does not run it, and nothing in it gates. Its last run, on commit 4ef9f76, took 5 min 59 s on eight threads (5 min 17 s on commit 852f1d0, with the same figures).
 
 | figure (zero copy / coefficient copy) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -480,20 +480,20 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit 66f2cb0 with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-26, with PATH holding only `/usr/local/bin` (the EDA tools and `signoff`) and the system's own `/bin:/usr/bin`, and PDK_ROOT set to `/opt/pdk`. Another `.ci/run` ran on two other cores of the machine at the same time. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed. The run ended with SIGNOFF OPEN and exit 0.
+The times below come from `.ci/run` on a clean clone of commit 518daac with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-26, with PATH holding only the folder of `signoff` and the system's own `getconf PATH`, and PDK_ROOT set to `/opt/pdk`. Another `.ci/run` of the same commit, with the usual PATH and an empty HOME, ran on two other cores of the machine at the same time and took 5 s longer. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed. Both runs ended with SIGNOFF OPEN and exit 0.
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 16 s |
-| build (Tcl, netlists and symbols, Magic to GDS for the 16 cells and the block, then xschem for the block and seven benches) | 8 s |
-| pytest (953 tests and one listed miss) | 206 s |
-| sign-off drc, lvs and pex, nine cells and the block | 25, 17 and 16 s |
-| sign-off spec on the extracted block: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples) | 854 s |
-| sign-off faults: the six entries (copy, patch, `make views` with the block's layout, then the structure check, or extraction of the patched block and 10 tempsweep, 15 startup, 20 trimsweep or 5 trim runs) | 524 s |
-| sign-off lock and rebuilt | under 1 s |
-| whole `.ci/run` | 26 min 50 s |
+| installs (venv and the pinned packages) | 21 s |
+| build (Tcl, netlists and symbols, Magic to GDS for the 16 cells and the block, then xschem for the block and seven benches) | 10 s |
+| pytest (1024 tests and one listed miss) | 340 s |
+| sign-off drc, lvs and pex, nine cells and the block | 27, 28 and 28 s |
+| sign-off spec on the extracted block: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples); the project's own stretch rows add no run | 1442 s |
+| sign-off faults: the six entries (copy, patch, `make views` with the block's layout, then the structure check, or extraction of the patched block and 10 tempsweep, 15 startup, 20 trimsweep or 5 trim runs) | 928 s |
+| sign-off lock and rebuilt | 1 s |
+| whole `.ci/run` | 45 min 42 s |
 
-The trim runs still dominate the spec check, at 19.3 s a run at tt on one idle thread (Benches). Until the layout's issue the trim deck solved each code's 27 C point and each of its two temperature sweeps after a reset, on a 5 C grid, and took 60 s a run on the extracted block; on the schematic that deck had taken 42.7 s, and `.ci/run` on a clean clone of commit 918cfab 42 min 13 s beside `make mc`. On the extracted block a temperature point costs about 15 ms and a reset, which reloads the kit's models, about 0.45 s (from the two decks' times and counts), so the deck now shares one loaded circuit between codes and takes 17 temperatures (Trim routine and trim bench).
+This machine is slower than the one that ran commit 66f2cb0 in 26 min 50 s with the same runs: the tt trim deck of the sign-off takes 35.8 s on one lightly loaded thread here, against 19.3 s there (Benches), and the trim deck did not change between the two commits. The spec step is over its 15 minutes of the budget and pytest over its 5, and the whole run keeps 14 minutes of the 60. The trim runs dominate the spec check. Until the layout's issue the trim deck solved each code's 27 C point and each of its two temperature sweeps after a reset, on a 5 C grid, and took 60 s a run on the extracted block; on the schematic that deck had taken 42.7 s, and `.ci/run` on a clean clone of commit 918cfab 42 min 13 s beside `make mc`. On the extracted block a temperature point costs about 15 ms and a reset, which reloads the kit's models, about 0.45 s (from the two decks' times and counts), so the deck now shares one loaded circuit between codes and takes 17 temperatures (Trim routine and trim bench).
 
 ## Documents
 
