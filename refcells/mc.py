@@ -102,16 +102,21 @@ def read_limits(path=LIMITS):
     return limits
 
 
-def read_values(path, limits, source=LIMITS):
-    """(row, where, value, unit) of each line of a values.csv, every row known and every value a number."""
-    path = Path(path)
+def csv_lines(path):
+    """The fields of each line of a CSV file; a missing or unreadable file is a SampleError."""
     try:
         with open(path, newline="") as stream:
-            lines = list(csv.reader(stream))
+            return list(csv.reader(stream))
     except OSError as error:
         raise SampleError(f"{path}: {(error.strerror or str(error)).lower()}") from None
     except (csv.Error, UnicodeDecodeError) as error:
         raise SampleError(f"{path}: {error}") from None
+
+
+def read_values(path, limits, source=LIMITS):
+    """(line number, row, where, value, unit) of each line of a values.csv, every row known and every value a number."""
+    path = Path(path)
+    lines = csv_lines(path)
     if not lines:
         raise SampleError(f"{path}: empty file")
     if lines[0] != COLUMNS:

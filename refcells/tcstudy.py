@@ -274,20 +274,19 @@ def read_csv(path):
     """{figure: {copy: value}} of a CSV that write_csv wrote."""
     path = Path(path)
     try:
-        with open(path, newline="") as stream:
-            lines = list(csv.reader(stream))
-    except OSError as error:
-        raise StudyError(f"{path}: {(error.strerror or str(error)).lower()}") from None
+        lines = mc.csv_lines(path)
+    except mc.SampleError as error:
+        raise StudyError(str(error)) from None
     if not lines or lines[0] != ["figure", *COPIES]:
         raise StudyError(f"{path}: no header figure,{','.join(COPIES)}")
     table = {}
-    for number_, fields in enumerate(lines[1:], start=2):
+    for line, fields in enumerate(lines[1:], start=2):
         if len(fields) != 1 + len(COPIES):
-            raise StudyError(f"{path}, line {number_}: {len(fields)} fields")
+            raise StudyError(f"{path}, line {line}: {len(fields)} fields")
         try:
             table[fields[0]] = {copy: float(text) for copy, text in zip(COPIES, fields[1:])}
         except ValueError:
-            raise StudyError(f"{path}, line {number_}: a value is not a number") from None
+            raise StudyError(f"{path}, line {line}: a value is not a number") from None
     return table
 
 

@@ -48,12 +48,6 @@ def constants(path=None):
     return table.trim.target_v, list(table.trim.vref_27_v)
 
 
-def stated_target(path=None):
-    """Target of least TC with the resistor's stated temperature coefficient, from the design table."""
-    table = design.load(path) if path else design.load()
-    return table.trim.stated_target_v
-
-
 def tester(reading, supply, path=None):
     """The tester's trim: the signed-off target moved by the silicon offset of the design table."""
     table = design.load(path) if path else design.load()

@@ -116,9 +116,12 @@ def test_figures_by_hand_from_the_swept_values(tempsweep):
         assert figures[f"{prefix}_125_ua"] == pytest.approx(values[-1], abs=1e-6)
 
 
-def plain_op(folder, temp, vdd=3.3):
-    """Vref, supply current and both bias currents at mid-scale code and one temperature, in a deck of its own."""
-    lines = [f"brokaw at mid-scale, tt, {vdd} V, {temp} C"] + kit.header("tt")
+def plain_op(folder, temp, vdd=3.3, models=None):
+    """Vref, supply current and both bias currents at mid-scale code and one temperature, in a deck of its own.
+
+    models are the lines that load the devices, tt of the kit where none are given.
+    """
+    lines = [f"brokaw at mid-scale, {vdd} V, {temp} C"] + (kit.header("tt") if models is None else list(models))
     lines += [f".include {path.resolve()}" for path in probe.block_paths(BUILD / "netlist")]
     lines += [
         "xdut vdd 0 vref vdd 0 0 0 0 ibias_a ibias_b brokaw",

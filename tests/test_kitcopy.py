@@ -8,9 +8,8 @@ from pathlib import Path
 import pytest
 
 from refcells import kit, kitcopy, tech
-from refcells.brokaw import probe
 from refcells.brokaw.hand import unit_resistance
-from test_benches import run_deck
+from test_benches import plain_op, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -189,26 +188,8 @@ def test_unit_against_hand(copies, tmp_path, name, stated_tc):
 
 
 def seeded_vref(folder, library):
-    lines = [f"brokaw at mid-scale, tt_mm seed {SEED}, 3.3 V, 27 C"] + kit.section("tt_mm", Path(library))
-    lines += [f".option seed={SEED}"]
-    lines += [f".include {path.resolve()}" for path in probe.block_paths(BUILD / "netlist")]
-    lines += [
-        probe.MIDSCALE_INSTANCE,
-        "vdd vdd 0 3.3",
-        f"vbias_a ibias_a 0 {probe.BIAS_LOAD_V}",
-        f"vbias_b ibias_b 0 {probe.BIAS_LOAD_V}",
-        ".temp 27",
-        ".option gminsteps=20 reltol=1e-5",
-        ".nodeset v(vref)=1.2",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "wrdata vref.txt v(vref)",
-        ".endc",
-        ".end",
-    ]
-    run_deck(folder, lines)
-    return float((folder / "vref.txt").read_text().split()[-1])
+    models = kit.section("tt_mm", Path(library)) + [f".option seed={SEED}"]
+    return plain_op(folder, 27, models=models)["vref"]
 
 
 def test_copies_draw_the_same_sample(copies, tmp_path):

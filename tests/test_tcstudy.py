@@ -163,3 +163,8 @@ def test_garbled_csv_fails(tmp_path):
     path.write_text("name,zero\n")
     with pytest.raises(tcstudy.StudyError, match="no header"):
         tcstudy.read_csv(path)
+
+
+def test_missing_csv_fails(tmp_path):
+    with pytest.raises(tcstudy.StudyError, match="no such file"):
+        tcstudy.read_csv(tmp_path / "tc_study.csv")

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from refcells import kit, trim
-from refcells.brokaw import probe, trimtable
+from refcells.brokaw import design, probe, trimtable
 from test_benches import BUILD, ROOT, figures_of, run_deck, table
 
 # name: MOS corner, resistor corner, supply
@@ -114,7 +114,7 @@ def test_figures_by_hand_from_the_swept_values(runs, name):
     least = min(range(32), key=lambda other: (box(other), other))
     assert figures["least_code"] == least and figures["least_tc_ppm"] == pytest.approx(box(least), abs=1e-5)
     assert figures["least_vref_v"] == pytest.approx(vref[least, 27.0], abs=1e-6)
-    stated = trim.stated_target()
+    stated = design.load().trim.stated_target_v
     stated_code = min(range(32), key=lambda other: abs(predicted[other] - stated))
     assert figures["stated_code"] == stated_code
     assert figures["stated_tc_ppm"] == pytest.approx(box(stated_code), abs=1e-5)
@@ -125,7 +125,6 @@ def test_figures_by_hand_from_the_swept_values(runs, name):
 def test_typical_part_least_code_and_stated_code(runs):
     # with no mismatch the least code is the design table's target rounded, and the stated target's is 28
     _, figures = trim_figures(runs, "trim_tt")
-    from refcells.brokaw import design
     table = design.load()
     assert figures["least_code"] == round(table.trim.target_code)
     assert figures["stated_code"] == round(table.trim.stated_target_code) == 28

@@ -341,10 +341,10 @@ def test_generator_keeps_the_offset_and_the_stated_target():
     from refcells.brokaw import trimtable
     text = design.TABLE.read_text().replace("silicon_offset_mv = 0.0", "silicon_offset_mv = -25.8")
     kept = trimtable.kept_keys(text)
-    assert kept["silicon_offset_mv"] == -25.8 and kept["stated_target_v"] == trim.stated_target()
+    assert kept["silicon_offset_mv"] == -25.8 and kept["stated_target_v"] == design.load().trim.stated_target_v
     new = trimtable.section(linear_sweep(15.3), kept)
     assert "silicon_offset_mv = -25.8\n" in new and "target_code = 15.30" in new
-    assert f"stated_target_v = {trim.stated_target():.6f}\n" in new
+    assert f"stated_target_v = {design.load().trim.stated_target_v:.6f}\n" in new
     rewritten = trimtable.replace(text, new)
     path_text = tomllib.loads(rewritten)["trim"]
     assert path_text["silicon_offset_mv"] == -25.8 and path_text["stated_target_code"] == kept["stated_target_code"]
