@@ -67,7 +67,7 @@ def test_hand_made_runs(tmp_path):
     assert found["psrr_1k.temp=-40_vdd=3.6", "zero"] == pytest.approx(47.6)
     text = tcstudy.markdown(found, table, "abc1234", "make tc-study")
     assert "on commit abc1234" in text and "moves by 25.7 mV" in text
-    assert "| trim_range_stated_mc | at least 0 (stretch) | 5 at tt sample 1 | -1.5 at tt sample 2, missed |" in text
+    assert "| trim_range_stated_mc | at least 0 | 5 at tt sample 1 | -1.5 at tt sample 2, missed |" in text
     assert "| -40 C, 3.6 V | 47.6 / 47.6 |" in text
 
 
