@@ -17,7 +17,7 @@ BENCHES = tempsweep psrr startup linestep loadstep trimsweep trim
 # xschem needs $HOME/.xschem, and an undo store in memory so that parallel runs do not share one
 XSCHEM_RUN = mkdir -p "$$HOME/.xschem" && cd xschem && $(XSCHEM) -n -s -q --no_x --rcfile xschemrc
 
-.PHONY: all venv views symbols check-structure hand signoff test clean mc tc-study
+.PHONY: all venv views symbols check-structure hand signoff test clean mc tc-study mismatch-budget
 .SECONDARY:
 
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
@@ -169,3 +169,18 @@ tc-study: views
 	done
 	$(PYTHON) -m refcells.tcstudy $(BUILD)/tc-study/zero $(BUILD)/tc-study/coefficient doc/tc_study.md \
 		--commit "$(TC_COMMIT)" --command "make tc-study"
+
+# the mismatch budget, the 27 C reading at mid-scale over 40 samples on the extracted block with one
+# class of devices drawing mismatch at a time, on a mismatch copy of the kit outside the repository.
+# It is no sign-off and CI does not run it. As in mc, only an exit above 1 stops it.
+MISMATCH_KIT ?= /tmp/refcells-mismatch-kit
+BUDGET_COMMIT = $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- . ':!doc/mismatch_budget.md' || echo ' with uncommitted changes')
+
+mismatch-budget: views
+	$(PYTHON) -m refcells.mismatchcopy $(MISMATCH_KIT)
+	@echo "PDK_ROOT=$(MISMATCH_KIT) signoff sim signoff/budget.toml budget --corner tt --samples 40 -j $(JOBS)"
+	@PDK_ROOT=$(MISMATCH_KIT) signoff sim signoff/budget.toml budget --corner tt --samples 40 -j $(JOBS) \
+		--out $(BUILD)/budget > $(BUILD)/budget.txt 2>&1; \
+	status=$$?; tail -n 10 $(BUILD)/budget.txt; [ $$status -le 1 ] || exit $$status
+	$(PYTHON) -m refcells.budget $(BUILD)/budget doc/mismatch_budget.md \
+		--commit "$(BUDGET_COMMIT)" --command "make mismatch-budget"

@@ -69,6 +69,18 @@ class Summary:
     worst: float
     seed: int
     missed: int
+    mean: float
+    sigma: float
+
+    @property
+    def spread_margin(self):
+        """How far the mean, three sigma towards each limit, lies inside it; negative outside."""
+        margins = []
+        if self.limit.low is not None:
+            margins.append(self.mean - 3 * self.sigma - self.limit.low)
+        if self.limit.high is not None:
+            margins.append(self.limit.high - self.mean - 3 * self.sigma)
+        return min(margins)
 
 
 def read_limits(path=LIMITS):
@@ -194,11 +206,15 @@ def summarize(samples, limits, count=None):
         if count is not None and len(values) != count:
             raise SampleError(f"row {row} at {where} has {len(values)} samples where {count} were asked for")
 
+        if len(values) < 2:
+            raise SampleError(f"row {row} at {where} has one sample, and its sigma needs two")
+
         # ties for the worst go to the lowest seed
         seed = min(values, key=lambda seed: (limit.margin(values[seed]), seed))
         summaries.append(Summary(limit, where, units.pop(), len(values), min(values.values()),
                                  statistics.median(values.values()), values[seed], seed,
-                                 sum(limit.margin(value) < 0 for value in values.values())))
+                                 sum(limit.margin(value) < 0 for value in values.values()),
+                                 statistics.mean(values.values()), statistics.stdev(values.values())))
     return summaries
 
 
@@ -221,16 +237,20 @@ def write(summaries, folder):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "table.csv", "w", newline="") as stream:
         table = csv.writer(stream)
-        table.writerow(["row", "where", "unit", "samples", "least", "median", "worst", "worst_seed", "min", "max", "missed"])
+        table.writerow(["row", "where", "unit", "samples", "least", "median", "worst", "worst_seed", "min", "max", "missed",
+                        "mean", "sigma", "spread_margin"])
         for one in summaries:
             table.writerow([one.limit.name, one.where, one.unit, one.count, one.least, one.median, one.worst, one.seed,
                             "" if one.limit.low is None else one.limit.low,
-                            "" if one.limit.high is None else one.limit.high, one.missed])
+                            "" if one.limit.high is None else one.limit.high, one.missed,
+                            f"{one.mean:.6g}", f"{one.sigma:.6g}", f"{one.spread_margin:.6g}"])
 
-    lines = ["| Row | Where | Samples | Least | Median | Worst | Worst seed | Limit | Missed | Unit |", "|---" * 10 + "|"]
+    lines = ["| Row | Where | Samples | Least | Median | Worst | Worst seed | Limit | Missed | Mean | Sigma "
+             "| Mean three sigma inside | Unit |", "|---" * 13 + "|"]
     for one in summaries:
         cells = [one.limit.name, one.where, str(one.count), f"{one.least:.5g}", f"{one.median:.5g}", f"{one.worst:.5g}",
-                 str(one.seed), one.limit.words(), str(one.missed), one.unit]
+                 str(one.seed), one.limit.words(), str(one.missed), f"{one.mean:.5g}", f"{one.sigma:.4g}",
+                 f"{one.spread_margin:.4g}", one.unit]
         lines.append("| " + " | ".join(cells) + " |")
     text = "\n".join(lines) + "\n"
     (folder / "table.md").write_text(text)
@@ -257,7 +277,9 @@ def main(argv=None):
         return 1
     print(write(summaries, args.out), end="")
     missed = sum(bool(one.missed) for one in summaries)
-    print(f"{missed} of {len(summaries)} rows missed their limit in at least one sample; tables in {args.out}")
+    outside = sum(one.spread_margin < 0 for one in summaries)
+    print(f"{missed} of {len(summaries)} rows missed their limit in at least one sample, and {outside} have "
+          f"their mean three sigma outside it; tables in {args.out}")
     return 0
 
 

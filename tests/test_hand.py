@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -78,6 +79,82 @@ def test_mirror_sensitivity_against_hand_formula(design):
 def test_mirror_sigma_by_hand(design):
     area = 16 * 8 * 8
     assert hand.mirror_sigma(design, 10.0) == pytest.approx(10.0 * math.sqrt(2) * 0.012 / math.sqrt(area))
+
+
+# hand terms of the mismatch budget
+
+GM_ID = 14.0
+
+
+def resized(design, factor):
+    """The design with the string unit's width and length both times factor."""
+    string = dict(design.string.values, unit_width=design.string.unit_width * factor,
+                  unit_length=design.string.unit_length * factor)
+    return dataclasses.replace(design, string=design_table.Section("string", string))
+
+
+def test_r1_term_by_hand(design):
+    # R1 moves the PTAT term and, through the branch current, VBE1 by NF VT
+    unit = hand.string_unit(design, "nom")
+    point = hand.core(design, "nom", 27, unit, hand.r2(design, "nom"))
+    law = 0.0464 / math.sqrt(design.string.unit_width * design.string.unit_length)
+    nf_vt = hand.thermal_voltage(27) * hand.Npn("nom").temperature(27)["nf"]
+    expected = (point["vref"] - point["vbe1"] + nf_vt) * law * 1e3
+    assert hand.mismatch_terms(design, GM_ID)["r1"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("area, scale", [(2.0, 1 / math.sqrt(2)), (0.5, math.sqrt(2))])
+def test_r1_term_goes_as_one_over_root_area(design, area, scale):
+    base = hand.mismatch_terms(design, GM_ID)["r1"]
+    scaled = hand.mismatch_terms(resized(design, math.sqrt(area)), GM_ID)["r1"]
+    assert scaled == pytest.approx(base * scale, rel=0.01)
+
+
+def test_unit_sigma_by_hand():
+    # body 2000 ohm/sq, widths less 0.056 um, length less 0.0592 um; both heads 188.2 / (weff + 1.41) on one
+    # draw, with their own drift from 25 to 27 C
+    body = 2000 * (9.5 - 0.0592) / (1.41 - 0.056)
+    head = 188.2 / (1.41 - 0.056 + 1.41) * (1 - 4.3e-4 * 2 - 1.3e-5 * 2 ** 2)
+    expected = math.hypot(body * 0.0464 / math.sqrt(1.41 * 9.5), 2 * head * 0.063 / math.sqrt(1.41))
+    assert hand.unit_sigma(1.41, 9.5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ladder_sigma_at_mid_scale(design):
+    # bits 0 to 3 conduct through 4 units in parallel, 2 in parallel, one unit and 2 in series
+    ladder = design.ladder
+    unit = hand.unit_sigma(ladder.unit_width, ladder.unit_length)
+    open_bits = unit * math.sqrt(1 / 4 ** 3 + 1 / 2 ** 3 + 1 + 2)
+    assert hand.ladder_sigma(design, 16, 0.0) == pytest.approx(open_bits, rel=1e-9)
+    assert hand.ladder_sigma(design, 16, 150.0) == pytest.approx(open_bits, rel=1e-3)
+    assert hand.ladder_sigma(design, 0, 0.0) > hand.ladder_sigma(design, 16, 0.0)
+
+
+@pytest.mark.parametrize("device, own_vbe", [("q1", 1.0), ("q2", 0.0)])
+def test_saturation_current_error_by_hand(design, device, own_vbe):
+    # an IS error e moves delta VBE by NF VT e, which the loop multiplies by 2 R2/R1; Q1's own VBE adds one
+    unit = hand.string_unit(design, "nom")
+    resistance = hand.r2(design, "nom")
+    moved = [hand.core(design, "nom", 27, unit, resistance, errors={device: {"is": error}})["vref"]
+             for error in (1e-3, -1e-3)]
+    slope = (moved[0] - moved[1]) / 2e-3
+    nf_vt = hand.thermal_voltage(27) * hand.Npn("nom").temperature(27)["nf"]
+    sign = -1 if device == "q1" else 1
+    assert slope == pytest.approx(sign * (own_vbe + 2 * resistance / unit) * nf_vt, rel=0.1)
+
+
+def test_budget_total_is_the_root_sum(design):
+    terms = hand.mismatch_terms(design, GM_ID, 140.0)
+    assert list(terms) == [*hand.MISMATCH_CLASSES, "total"]
+    assert terms["rest"] == 0
+    assert terms["total"] == pytest.approx(math.sqrt(sum(terms[name] ** 2 for name in hand.MISMATCH_CLASSES)))
+
+
+def test_spread_is_the_budget(design, probed, result):
+    devices = probed["tt"]["devices"][27]
+    terms = hand.mismatch_terms(design, devices["gm_id"], devices["switch_ron"])
+    assert result["spread"]["vref_sigma_mv"] == terms["total"]
+    for name in hand.MISMATCH_CLASSES:
+        assert result["spread"][f"{name}_mv"] == terms[name]
 
 
 def test_ladder_ends(design):

@@ -64,6 +64,52 @@ def test_just_past_the_limit_is_missed(case, bench, worst, seed, tmp_path):
     assert (one.worst, one.seed, one.missed) == (worst, seed, 1)
 
 
+# mean and sigma
+
+def written(tmp_path, row, values, bench):
+    folder = run_folder(tmp_path, None, bench)
+    lines = ["row,where,value,unit,netlist"] + [f"{row},tt sample {seed},{value!r},V,schematic"
+                                                for seed, value in enumerate(values, start=1)]
+    (folder / mc.VALUES).write_text("\n".join(lines) + "\n")
+    summaries = mc.tabulate([folder], LIMITS)
+    assert len(summaries) == 1
+    return summaries[0]
+
+
+def five(mean, step):
+    """Five samples of the given mean whose sample sigma is exactly step."""
+    return [mean, mean + step, mean - step, mean + step, mean - step]
+
+
+def test_mean_and_sigma_by_hand(tmp_path):
+    # 3.5, 3.2, 3.9, 3.4 and 3.6 mV: mean 3.52, squared deviations 0.268 over 4
+    one = summary(tmp_path, "step_by_hand.csv")
+    assert one.mean == pytest.approx(3.52)
+    assert one.sigma == pytest.approx(0.067 ** 0.5)
+    assert one.spread_margin == pytest.approx(4 - 3.52 - 3 * 0.067 ** 0.5)
+
+
+@pytest.mark.parametrize("step, inside", [(0.0099, True), (0.0101, False)])
+def test_spread_just_inside_and_past_the_limit(step, inside, tmp_path):
+    # mean 1.2 V, so three sigma reaches 1.1703 or 1.1697 V against 1.17 V; no sample misses
+    one = written(tmp_path, "vref_low_mc", five(1.2, step), "tempsweep")
+    assert one.missed == 0
+    assert one.spread_margin == pytest.approx(1.2 - 3 * step - 1.17)
+    assert (one.spread_margin > 0) == inside
+
+
+@pytest.mark.parametrize("mean", [1.235, 1.215])
+def test_spread_in_a_window_takes_the_nearer_side(mean, tmp_path):
+    # three sigma is 12 mV, so either side leaves 3 mV to its nearer limit and 23 mV to the other
+    one = written(tmp_path, "vref_window_mc", five(mean, 0.004), "window")
+    assert one.spread_margin == pytest.approx(0.003)
+
+
+def test_one_sample_has_no_sigma(tmp_path):
+    with pytest.raises(mc.SampleError, match="has one sample, and its sigma needs two"):
+        written(tmp_path, "vref_low_mc", [1.2], "tempsweep")
+
+
 # inputs that can't be read
 
 @pytest.mark.parametrize("case, bench, message", [
@@ -104,11 +150,13 @@ def test_tables_written(tmp_path, capsys):
     out = tmp_path / "mc"
     assert mc.main(["--limits", str(LIMITS), "--samples", "5", str(out), *map(str, folders)]) == 0
     table = (out / "table.md").read_text().splitlines()
-    assert table[2] == "| trim_step_mc | tt temp=125.0 vdd=3.6 | 5 | 3.5 | 3.999 | 4.001 | 1 | at most 4 | 1 | mV |"
-    assert table[3] == "| vref_low_mc | tt | 5 | 1.182 | 1.2 | 1.182 | 3 | at least 1.17 | 0 | V |"
+    assert table[2] == ("| trim_step_mc | tt temp=125.0 vdd=3.6 | 5 | 3.5 | 3.999 | 4.001 | 1 | at most 4 | 1 "
+                        "| 3.82 | 0.249 | -0.567 | mV |")
+    assert table[3] == ("| vref_low_mc | tt | 5 | 1.182 | 1.2 | 1.182 | 3 | at least 1.17 | 0 "
+                        "| 1.2004 | 0.01519 | -0.01518 | V |")
     rows = (out / "table.csv").read_text().splitlines()
-    assert rows[1] == "trim_step_mc,tt temp=125.0 vdd=3.6,mV,5,3.5,3.999,4.001,1,,4,1"
-    assert "1 of 2 rows missed their limit" in capsys.readouterr().out
+    assert rows[1] == "trim_step_mc,tt temp=125.0 vdd=3.6,mV,5,3.5,3.999,4.001,1,,4,1,3.82,0.248999,-0.566997"
+    assert "1 of 2 rows missed their limit in at least one sample, and 2 have" in capsys.readouterr().out
 
 
 def test_failure_leaves_no_table(tmp_path, capsys):

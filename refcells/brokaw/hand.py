@@ -8,13 +8,14 @@ the stated coefficient, for comparison.
 
 import argparse
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.optimize import brentq
 
-from refcells import kit
+from refcells import kit, tech
 from refcells.brokaw import design as design_table
 from refcells.brokaw.probe import BIAS_LOAD_V
 from refcells.brokaw.probe import MIRROR as MIRROR_DEVICES
@@ -26,6 +27,25 @@ TEMPS = sorted(set(range(-40, 126, 5)) | {27})
 BITS = 5
 MIDSCALE = 16
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+MISMATCH_CLASSES = ("r1", "r2_fixed", "ladder", "npn", "mirror", "rest")
+MISMATCH_LABELS = ("R1", "R2's fixed part", "ladder", "NPN", "mirror", "rest")
+# what each class's hand term counts
+MISMATCH_BASIS = {
+    "r1": "R1's relative sigma, body and heads, times the slope of Vref against R1 (the PTAT term and VBE1's "
+          "change with the branch current)",
+    "r2_fixed": "the sigma of R2's fixed part over R2 at mid-scale, times the slope of Vref against R2",
+    "ladder": "the sigma of the ladder at mid-scale over R2, with the closed switch's share, times the slope "
+              "of Vref against R2",
+    "npn": "the IS, BF and ISE draws of Q1's unit and Q2's units through the core's equations",
+    "mirror": "the threshold mismatch of the diode and c2 devices times the mirror-error slope",
+    "rest": "zero, because the start-up branch is off in normal operation, the compensation capacitor and "
+            "its nulling resistor carry no DC current, and the pull-down's mismatch moves the output stage's "
+            "current, whose effect on vref is divided by the loop gain",
+}
+# the closed switch's gate is at vdd and its source near vss, so its true overdrive is larger
+# and the switch's share of the ladder term an upper bound
+SWITCH_OVERDRIVE_V = 1.0
 
 # budgets of the plan that the figures are held against
 STEP_BOUND_MV = 3.5
@@ -81,12 +101,19 @@ class Npn:
             "bf": m["bf"] * self.var_bf * (1.0 + m["tbf1"] * dt + m["tbf2"] * dt * dt),
         }
 
-    def unit(self, collector, temp_c, vcb=0.0):
-        """External VBE, base and emitter current of one unit at a collector current."""
+    def unit(self, collector, temp_c, vcb=0.0, errors=None):
+        """External VBE, base and emitter current of one unit at a collector current.
+
+        `errors` gives relative errors of is, bf and ise, as a mismatch draw moves them.
+        """
         t = self.temperature(temp_c)
+        errors = errors or {}
+        saturation = t["is"] * (1.0 + errors.get("is", 0.0))
+        gain = t["bf"] * (1.0 + errors.get("bf", 0.0))
+        leakage = t["ise"] * (1.0 + errors.get("ise", 0.0))
         early = 1.0 + vcb / self.vaf
-        inner = t["nf"] * t["vt"] * math.log(collector / (t["is"] * early) + 1.0)
-        base = collector / (t["bf"] * early) + t["ise"] * (math.exp(inner / (self.model["ne"] * t["vt"])) - 1.0)
+        inner = t["nf"] * t["vt"] * math.log(collector / (saturation * early) + 1.0)
+        base = collector / (gain * early) + leakage * (math.exp(inner / (self.model["ne"] * t["vt"])) - 1.0)
         emitter = collector + base
         vbe = inner + emitter * self.model["re"] + base * self.model["rb"]
         return {"vbe": vbe, "base": base, "emitter": emitter, "beta": collector / base}
@@ -94,6 +121,12 @@ class Npn:
 
 def unit_resistance(width, length, res, temp_c=27.0, stated_tc=False):
     """res_xhigh_po unit in ohms; the body drifts only with the stated coefficient."""
+    head, body = unit_parts(width, length, res, temp_c, stated_tc)
+    return 2.0 * head + body
+
+
+def unit_parts(width, length, res, temp_c=27.0, stated_tc=False):
+    """One head and the body of a res_xhigh_po unit, in ohms."""
     model = kit.resistor()
     corner = kit.resistor_corner(res)
     weff = width - model["width_loss"]
@@ -105,7 +138,7 @@ def unit_resistance(width, length, res, temp_c=27.0, stated_tc=False):
     if stated_tc:
         tc1 = model["body_tc1"] + model["body_tc1_per_rs"] * corner["xhigh_rs"]
         body *= 1.0 + tc1 * dt + model["body_tc2"] * dt * dt
-    return 2.0 * head + body
+    return head, body
 
 
 # resistors of the design
@@ -167,11 +200,13 @@ def r2(design, res, temp_c=27.0, code=MIDSCALE, finger_ron=0.0, stated_tc=False)
 
 # the core
 
-def core(design, res, temp_c, r1, r2_ohms, collector_v=None, mirror_error=0.0):
+def core(design, res, temp_c, r1, r2_ohms, collector_v=None, mirror_error=0.0, errors=None):
     """Operating point with Q2's collector current (1 + mirror_error) times Q1's.
 
-    `collector_v` holds both collectors; None puts them at the base voltage.
+    `collector_v` holds both collectors; None puts them at the base voltage. `errors` maps q1 and
+    q2 (all of Q2's units together) to the relative errors that Npn.unit takes.
     """
+    errors = errors or {}
     npn = Npn(res)
     ratio = design.core.emitter_ratio
     vref = 1.2
@@ -179,13 +214,13 @@ def core(design, res, temp_c, r1, r2_ohms, collector_v=None, mirror_error=0.0):
         vcb = 0.0 if collector_v is None else collector_v - vref
 
         def mismatch(current):
-            q1 = npn.unit(current, temp_c, vcb)
-            q2 = npn.unit(current * (1.0 + mirror_error) / ratio, temp_c, vcb)
+            q1 = npn.unit(current, temp_c, vcb, errors.get("q1"))
+            q2 = npn.unit(current * (1.0 + mirror_error) / ratio, temp_c, vcb, errors.get("q2"))
             return q1["vbe"] - q2["vbe"] - r1 * ratio * q2["emitter"]
 
         current = brentq(mismatch, 1e-10, 1e-3, xtol=1e-16, rtol=1e-12)
-        q1 = npn.unit(current, temp_c, vcb)
-        q2 = npn.unit(current * (1.0 + mirror_error) / ratio, temp_c, vcb)
+        q1 = npn.unit(current, temp_c, vcb, errors.get("q1"))
+        q2 = npn.unit(current * (1.0 + mirror_error) / ratio, temp_c, vcb, errors.get("q2"))
         tail = q1["emitter"] + ratio * q2["emitter"]
         vref = q1["vbe"] + r2_ohms * tail
     return {
@@ -329,23 +364,58 @@ def sensitivity(design, res="nom", temp_c=27.0, error=1e-3):
     return (plus - minus) / (2.0 * error)
 
 
-def resistor_sigma(design):
-    """Sigma of R2/R1 from the kit's area law, each unit its own draw."""
-    law = kit.resistor_mismatch()
-    string, ladder = design.string, design.ladder
-    unit = law / math.sqrt(string.unit_width * string.unit_length)
-    cell = law / math.sqrt(ladder.unit_width * ladder.unit_length)
-    value = string_unit(design, "nom")
-    cell_value = ladder_unit(design, "nom")
-    variance = (value * unit) ** 2 * string.r2_series_units
+def head_mismatch():
+    text = kit.read(kit.root() / "continuous" / "models_global.spice")
+    return kit.value(text, "sw_mm_sky130_fd_pr__res_generic_po_head")
+
+
+def unit_sigma(width, length, res="nom"):
+    """Sigma in ohms of one res_xhigh_po unit, from the kit's laws for the body and the heads."""
+    head, body = unit_parts(width, length, res)
+    body_sigma = body * kit.resistor_mismatch() / math.sqrt(width * length)
+    # both heads of a unit take its one rhead draw, so their spreads add in full
+    head_sigma = 2.0 * head * head_mismatch() / math.sqrt(width)
+    return math.hypot(body_sigma, head_sigma)
+
+
+def joined_sigma(sigma, count, kind):
+    """Sigma of count units in series or in parallel, each unit its own draw."""
+    return sigma * math.sqrt(count) if kind == "series" else sigma / count ** 1.5
+
+
+def r2_fixed_sigma(design):
+    """Sigma in ohms of R2's fixed part."""
+    string = design.string
+    sigma = unit_sigma(string.unit_width, string.unit_length)
+    variance = string.r2_series_units * sigma ** 2
     for group in string.r2_parallel_groups:
-        variance += (value / group * unit) ** 2 / group
-    for bit in range(BITS - 1):
-        count, kind = ladder.segment_units[bit], ladder.segment_kinds[bit]
-        piece = combine(cell_value, count, kind)
-        variance += (piece * cell) ** 2 / count
-    r2_sigma = math.sqrt(variance) / r2(design, "nom")
-    return math.hypot(unit, r2_sigma)
+        variance += joined_sigma(sigma, group, "parallel") ** 2
+    return math.sqrt(variance)
+
+
+def switch_sigma(design, bit, finger_ron):
+    """Sigma in ohms of a closed switch from the threshold mismatch over all its fingers."""
+    ladder = design.ladder
+    fingers = ladder.switch_fingers[bit]
+    area = ladder.switch_finger_width * ladder.switch_length * fingers
+    return finger_ron / fingers * kit.mismatch(NFET) / math.sqrt(area) / SWITCH_OVERDRIVE_V
+
+
+def ladder_sigma(design, code=MIDSCALE, finger_ron=0.0):
+    """Sigma in ohms of the ladder at a code; a closed switch passes on little of its segment's spread."""
+    check_code(code)
+    ladder = design.ladder
+    sigma = unit_sigma(ladder.unit_width, ladder.unit_length)
+    variance = 0.0
+    for bit, (segment, switch) in enumerate(zip(segments(design, "nom"), switch_resistances(design, finger_ron))):
+        spread = joined_sigma(sigma, ladder.segment_units[bit], ladder.segment_kinds[bit])
+        if code >> bit & 1:
+            total = segment + switch
+            variance += (spread * switch / total) ** 2
+            variance += (switch_sigma(design, bit, finger_ron) * segment / total) ** 2
+        else:
+            variance += spread ** 2
+    return math.sqrt(variance)
 
 
 def carry_sigma(design):
@@ -359,11 +429,68 @@ def carry_sigma(design):
     return math.sqrt(variance)
 
 
-def npn_sigma(design):
-    """Sigma of the saturation-current ratio of Q1 and Q2 from the kit's per-unit spread."""
-    text = kit.read(kit.root() / "continuous" / "models_global.spice")
-    unit = kit.value(text, "sw_mm_npn_is") * 1.58
-    return unit * math.sqrt(1.0 + 1.0 / design.core.emitter_ratio)
+def npn_mismatch():
+    """Relative sigma of is, bf and ise of one NPN unit, from the kit's mismatch terms."""
+    text = kit.read(kit.root() / "continuous" / "models_bjt.spice")
+    card = kit.card(text, f".subckt  {tech.NPN_DEVICE} ", ".ends")
+    saturation = re.search(r"var_is\s*=\s*\{[^}\n]*\(1\+([0-9.]+)\*sw_mm_npn_is\*", card)
+    gain = re.search(r"var_bf\s*=\s*\{[^}\n]*\(1\+([0-9.]+)\*sw_mm_npn_bf\*", card)
+    leakage = re.search(r"\bise\s*=\s*'[^'\n]*\(1-sw_mm_npn_bf\*", card)
+    if not all((saturation, gain, leakage)):
+        raise kit.KitError(f"the mismatch terms of {tech.NPN_DEVICE} have changed shape")
+    spread = kit.read(kit.root() / "continuous" / "models_global.spice")
+    return {"is": float(saturation[1]) * kit.value(spread, "sw_mm_npn_is"),
+            "bf": float(gain[1]) * kit.value(spread, "sw_mm_npn_bf"),
+            "ise": kit.value(spread, "sw_mm_npn_bf")}
+
+
+def npn_vref_sigma(design, finger_ron=0.0, step=1e-3):
+    """Vref sigma in V from every NPN draw of Q1's unit and Q2's units, through the core's equations."""
+    unit = string_unit(design, "nom")
+    resistance = r2(design, "nom", 27.0, MIDSCALE, finger_ron)
+    units = {"q1": 1, "q2": design.core.emitter_ratio}
+    variance = 0.0
+    for parameter, sigma in npn_mismatch().items():
+        for device, count in units.items():
+            moved = [core(design, "nom", 27.0, unit, resistance, errors={device: {parameter: sign * step}})["vref"]
+                     for sign in (1.0, -1.0)]
+            slope = (moved[0] - moved[1]) / (2.0 * step)
+            variance += (slope * sigma) ** 2 / count
+    return math.sqrt(variance)
+
+
+def resistor_slopes(design, finger_ron=0.0, step=1e-3):
+    """dVref in V over the relative change of R1 and of R2 at mid-scale, through the core's equations.
+
+    R1 sets the branch current, so its slope holds VBE1's own change (about NF VT) beside the PTAT term.
+    """
+    unit = string_unit(design, "nom")
+    resistance = r2(design, "nom", 27.0, MIDSCALE, finger_ron)
+
+    def vref(r1_scale, r2_scale):
+        return core(design, "nom", 27.0, unit * r1_scale, resistance * r2_scale)["vref"]
+
+    return ((vref(1 + step, 1) - vref(1 - step, 1)) / (2 * step),
+            (vref(1, 1 + step) - vref(1, 1 - step)) / (2 * step))
+
+
+def mismatch_terms(design, gm_id, finger_ron=0.0):
+    """Hand sigma in mV of the 27 C mid-scale vref at tt from each mismatch class, and their root sum."""
+    string = design.string
+    unit = string_unit(design, "nom")
+    resistance = r2(design, "nom", 27.0, MIDSCALE, finger_ron)
+    r1_slope, r2_slope = resistor_slopes(design, finger_ron)
+    terms = {
+        "r1": abs(r1_slope) * unit_sigma(string.unit_width, string.unit_length) / unit,
+        "r2_fixed": abs(r2_slope) * r2_fixed_sigma(design) / resistance,
+        "ladder": abs(r2_slope) * ladder_sigma(design, MIDSCALE, finger_ron) / resistance,
+        "npn": npn_vref_sigma(design, finger_ron),
+        "mirror": abs(sensitivity(design)) * mirror_sigma(design, gm_id),
+        "rest": 0.0,
+    }
+    terms = {name: value * 1e3 for name, value in terms.items()}
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
 
 
 # report
@@ -443,21 +570,20 @@ def analysis(design, probed):
     ron = lambda temp: _interpolate(tt, temp, "switch_ron")
     result["switch_tc"] = {code: switch_tc_ppm(design, "nom", code, ron) for code in (MIDSCALE, 23, 31)}
     gm_id = tt[27]["gm_id"]
-    sigma = mirror_sigma(design, gm_id)
-    slope = sensitivity(design)
-    resistors = resistor_sigma(design)
-    npn_ratio = npn_sigma(design)
+    terms = mismatch_terms(design, gm_id, tt[27]["switch_ron"])
+    slopes = resistor_slopes(design, tt[27]["switch_ron"])
+    string = design.string
+    _, body = unit_parts(string.unit_width, string.unit_length, "nom")
     point = core(design, "nom", 27, unit, r2(design, "nom"))
-    ptat = point["vref"] - point["vbe1"]
     result["spread"] = {
-        "gm_id": gm_id, "mirror_sigma": sigma, "sensitivity_v": slope,
-        "mirror_mv": abs(slope) * sigma * 1e3,
-        "resistor_sigma": resistors, "resistor_mv": ptat * resistors * 1e3,
-        "npn_sigma": npn_ratio, "npn_mv": abs(slope) * npn_ratio * 1e3,
+        "gm_id": gm_id, "mirror_sigma": mirror_sigma(design, gm_id), "sensitivity_v": sensitivity(design),
+        "ptat_v": point["vref"] - point["vbe1"], "npn": npn_mismatch(),
+        "r1_slope_v": slopes[0], "r2_slope_v": slopes[1],
+        "r1_sigma": unit_sigma(string.unit_width, string.unit_length) / unit,
+        "r1_body_sigma": body / unit * kit.resistor_mismatch() / math.sqrt(string.unit_width * string.unit_length),
+        "vref_sigma_mv": terms["total"],
     }
-    spread = result["spread"]
-    spread["vref_sigma_mv"] = math.sqrt(spread["mirror_mv"] ** 2 + spread["resistor_mv"] ** 2
-                                        + spread["npn_mv"] ** 2)
+    result["spread"].update({f"{name}_mv": terms[name] for name in MISMATCH_CLASSES})
 
     supply = []
     for corner in corners():
@@ -695,16 +821,46 @@ def markdown(design, result):
         "",
         "## Spread",
         "",
+        "Each class of devices adds its own sigma to the 27 C Vref at tt and mid-scale, and the classes "
+        "add as a root sum of squares. A resistor class moves Vref by the relative sigma of the resistance "
+        f"it belongs to times the slope of Vref against that resistance: {abs(spread['r2_slope_v']) * 1e3:.0f} mV "
+        f"for R2, the PTAT term (Vref less VBE1, {spread['ptat_v'] * 1e3:.0f} mV), and "
+        f"{abs(spread['r1_slope_v']) * 1e3:.0f} mV for R1, which also moves VBE1 through the branch current. The body "
+        f"of a res_xhigh_po unit follows the kit's area law ({kit.resistor_mismatch() * 100:.2f}% um), and "
+        f"both heads of a unit take one draw of {head_mismatch() * 100:.1f}% over the root of the width in um. "
+        f"R1 is one unit with a sigma of {spread['r1_sigma'] * 100:.3f}%, of which the body alone gives "
+        f"{spread['r1_body_sigma'] * 100:.3f}%. R2's fixed part and the ladder at mid-scale (bits 0 to 3 in "
+        "the path, bit 4's switch on) are divided by the whole of R2. The closed switch adds its threshold "
+        f"mismatch over an overdrive of {SWITCH_OVERDRIVE_V:g} V, which its gate at vdd exceeds, so its share "
+        "is an upper bound.",
+        "",
         f"The mirror devices have a threshold mismatch of {kit.mismatch(PFET) * 1e3:g} mV um over the "
         f"root of their gate area ({design.mirror.fingers} fingers of "
         f"{design.mirror.finger_width:g}/{design.mirror.length:g} um). At gm/ID = {spread['gm_id']:.2f} /V "
-        f"(ngspice, tt, 27 C) the mirror's current error has a sigma of {spread['mirror_sigma'] * 100:.2f}%. "
-        f"A mirror error e moves Vref by {spread['sensitivity_v']:.3f} V times e, so the mirror "
-        f"adds {spread['mirror_mv']:.2f} mV of sigma. The resistor ratio (area law "
-        f"{kit.resistor_mismatch() * 100:.2f}% um) has a sigma of {spread['resistor_sigma'] * 100:.2f}%, "
-        f"{spread['resistor_mv']:.2f} mV, and the NPN saturation-current ratio "
-        f"{spread['npn_sigma'] * 100:.2f}%, {spread['npn_mv']:.2f} mV. The expected Vref sigma is "
-        f"{spread['vref_sigma_mv']:.2f} mV, so three sigma is {3 * spread['vref_sigma_mv']:.1f} mV "
+        f"(ngspice, tt, 27 C) the current error between the diode and c2 devices has a sigma of "
+        f"{spread['mirror_sigma'] * 100:.2f}%, and an error e moves Vref by {spread['sensitivity_v']:.3f} V "
+        "times e. The output stage and the bias outputs leave the core's currents alone.",
+        "",
+        "The NPN term comes from the core's equations with each unit's own draws of IS "
+        f"({spread['npn']['is'] * 100:.3g}%), BF ({spread['npn']['bf'] * 100:.3g}%) and ISE "
+        f"({spread['npn']['ise'] * 100:.3g}%), Q1's unit and Q2's {design.core.emitter_ratio} units apart. "
+        "A saturation-current error moves Vref by less than a mirror error of the same size, because "
+        "the collector currents stay equal.",
+        "",
+        "The rest of the block (the start-up branch, the compensation capacitor with its nulling "
+        "resistor, and the output stage's pull-down) is taken as zero. The start-up transistor is off "
+        "in normal operation, the capacitor and the nulling resistor carry no DC current, and the "
+        "pull-down's mismatch moves only the output stage's current, whose effect on Vref is divided "
+        "by the loop gain.",
+        "",
+        "| class | sigma (mV) |",
+        "|---|---|",
+    ]
+    lines += [f"| {label} | {spread[f'{name}_mv']:.2f} |" for name, label in zip(MISMATCH_CLASSES, MISMATCH_LABELS)]
+    lines += [
+        f"| root sum of squares | {spread['vref_sigma_mv']:.2f} |",
+        "",
+        f"Three sigma is {3 * spread['vref_sigma_mv']:.1f} mV "
         f"against half the trim range at tt and 27 C, {result['half_range_mv']:.1f} mV. The trim target "
         f"lies at code {result['margin']['code']:.2f} of the design table, {result['margin']['mv']:.1f} mV "
         "inside the nearer end of the range at the same LSB, so the range "

@@ -19,7 +19,7 @@ COLLECTOR_DROP = 1.3
 SWITCH_DRAIN_V = 0.001
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-STRING_DEVICE = {1.41: "sky130_fd_pr__res_xhigh_po_1p41", 5.73: "sky130_fd_pr__res_xhigh_po_5p73"}
+STRING_DEVICE = {width / 1000: device for width, device in tech.XHIGH_DEVICES.items()}
 
 
 class ProbeError(RuntimeError):
