@@ -39,7 +39,7 @@ def test_string_ports(table):
 
 def test_group_values_in_units(table):
     values = {group.name: group_value(group, 1) for group in cells.string_groups(table)}
-    assert values == {"r1": 1, "r2": 3, "r2a": 0.5, "r2b": pytest.approx(1 / 3)}
+    assert values == {"r1": 1, "r2": 3, "r2a": 0.5, "r2b": pytest.approx(1 / 5)}
 
 
 def test_compensation_capacitor(table):

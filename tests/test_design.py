@@ -12,7 +12,7 @@ def test_committed_table_reads():
     table = design.load()
     assert table.core.emitter_ratio == 8
     assert len(table.ladder.segment_units) == design.BITS
-    assert table.string.unit_width == 1.41
+    assert table.string.unit_width == 2.85
 
 
 @pytest.mark.parametrize("name, text", [
@@ -44,8 +44,8 @@ def test_unknown_segment_kind_fails(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, text", [
-    ('unit_order = "SBABRSASB"', 'unit_order = "SBABRSASS"', "places 4 units of 'S'"),
-    ('unit_order = "SBABRSASB"', 'unit_order = "SBABRSASC"', "letters \\['C'\\] that name nothing"),
+    ('unit_order = "SBBBARASSBB"', 'unit_order = "SBBBARASSBS"', "places 4 units of 'S'"),
+    ('unit_order = "SBBBARASSBB"', 'unit_order = "SBBBARASSBC"', "letters \\['C'\\] that name nothing"),
     ('unit_order = "4403012103044"', 'unit_order = "4403012103043"', "places 3 units of '3'"),
     ('unit_order = "4403012103044"', 'unit_order = "44030121030445"', "letters \\['5'\\]"),
 ])

@@ -297,9 +297,9 @@ def test_split_move_by_hand(design):
     unit = hand.string_unit(design, "nom")
     tail = hand.core(design, "nom", 27.0, unit, hand.r2(design, "nom"))["tail"]
     moves = dict((tuple(groups), move) for groups, move in hand.split_moves(design))
-    assert moves[2, 4] == pytest.approx((1 / 4 - 1 / 3) * unit * tail, rel=1e-9)
-    assert all(move < 0 for move in moves.values()) and (2, 3) not in moves
-    assert list(moves)[0] == (2, 4)
+    assert moves[2, 6] == pytest.approx((1 / 6 - 1 / 5) * unit * tail, rel=1e-9)
+    assert all(move < 0 for move in moves.values()) and (2, 5) not in moves
+    assert list(moves)[0] == (2, 6)
 
 
 def test_target_shift_against_the_second_simulation(design):

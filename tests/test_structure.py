@@ -499,7 +499,7 @@ CLEAN_RINGS = [
                       "2 resistor bodies are tied dummies"),
     ("res_null_ring", "res_null_ring: closed p-tap guard ring around its 3 resistor bodies, "
                       "2 resistor bodies are tied dummies"),
-    ("res_string_ring", "res_string_ring: closed p-tap guard ring around its 11 resistor bodies, "
+    ("res_string_ring", "res_string_ring: closed p-tap guard ring around its 13 resistor bodies, "
                         "2 resistor bodies are tied dummies"),
     ("trim_ladder_ring", "trim_ladder_ring: closed p-tap guard ring around its 15 resistor bodies and "
                          "5 MOS diffusions, 2 resistor bodies are tied dummies"),
@@ -758,7 +758,7 @@ CLEAN_BLOCK = [
     "ok brokaw/npn_array_ring: the substrate net of the dummies holds no terminal of the 9 active units "
     "and no tap of the 2 n-tap rings",
     "ok brokaw/pfet_mirror_ring: closed 5 V n-tap guard ring in n-well around its 1 MOS diffusion",
-    "ok brokaw/res_string_ring: closed p-tap guard ring around its 11 resistor bodies",
+    "ok brokaw/res_string_ring: closed p-tap guard ring around its 13 resistor bodies",
     "ok brokaw/trim_ladder_ring: closed p-tap guard ring around its 15 resistor bodies and 5 MOS diffusions",
     "ok brokaw/trim_ladder_ring: each of the 5 switches has a closed p-tap guard ring of its own",
     "ok brokaw/res_bias_ring: closed p-tap guard ring around its 10 resistor bodies",

@@ -123,11 +123,15 @@ def test_figures_by_hand_from_the_swept_values(runs, name):
 
 
 def test_typical_part_least_code_and_stated_code(runs):
-    # with no mismatch the least code is the design table's target rounded, and the stated target's is 28
+    # with no mismatch the least code is the design table's target rounded, and the stated target's code
+    # is the one whose 27 C value lies nearest it: 21, although the interpolated code 21.53 rounds up,
+    # because the steps between codes are not equal
     _, figures = trim_figures(runs, "trim_tt")
     table = design.load()
+    values = table.trim.vref_27_v
+    nearest = min(range(len(values)), key=lambda code: abs(values[code] - table.trim.stated_target_v))
     assert figures["least_code"] == round(table.trim.target_code)
-    assert figures["stated_code"] == round(table.trim.stated_target_code) == 28
+    assert figures["stated_code"] == nearest == 21
     assert figures["least_tc_ppm"] <= figures["tc_ppm"] + 1e-9
 
 

@@ -384,13 +384,15 @@ def test_bench_figures_ignore_the_offset(tmp_path):
     assert moved == plain and any(line.startswith("tc_ppm = ") for line in plain)
 
 
-def test_tester_with_the_offset_picks_code_28(tmp_path):
+def test_tester_with_the_offset_picks_the_stated_code(tmp_path):
+    # the offset from the signed-off target to the stated one, -26.2 mV, takes the nominal part from
+    # code 10 to code 21, whose 27 C value lies nearest the stated target
     _, table = trim.constants()
-    path = offset_table(tmp_path, -25.8)
+    path = offset_table(tmp_path, -26.2)
     picked, offset_mv = trim.tester(table[trim.MIDSCALE], 3.3, path)
-    assert (picked.code, offset_mv) == (28, -25.8)
+    assert (picked.code, offset_mv) == (21, -26.2)
     plain, offset_mv = trim.tester(table[trim.MIDSCALE], 3.3)
-    assert (plain.code, offset_mv) == (16, 0.0)
+    assert (plain.code, offset_mv) == (10, 0.0)
 
 
 def test_offset_of_the_wrong_type_stops(tmp_path):

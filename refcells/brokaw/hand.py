@@ -763,7 +763,11 @@ def markdown(design, result):
         f"({split_['error_units']:+.4f} units). The design table has "
         f"{design.string.r2_series_units} units with groups of "
         f"{', '.join(str(g) for g in design.string.r2_parallel_groups)}, "
-        f"{result['fixed_units']:.3f} units, so R2 = {result['r2_ratio']:.3f} R1 at mid-scale.",
+        f"{result['fixed_units']:.3f} units, so R2 = {result['r2_ratio']:.3f} R1 at mid-scale."
+        + (" It departs from the split of least TC, because R2's fixed part also centres the trim range "
+           "between the signed-off target and the stated coefficient's (Resistor temperature coefficient)."
+           if (split_['series_units'], list(split_['parallel_groups']))
+           != (design.string.r2_series_units, list(design.string.r2_parallel_groups)) else ""),
         "",
         "## Trim",
         "",
@@ -884,9 +888,10 @@ def markdown(design, result):
         f"(code 0) and {(design.trim.target_v - design.trim.vref_27_v[-1]) * 1e3:.1f} mV above its bottom "
         f"(code 31). The stated coefficient's target of the design table ({design.trim.stated_target_v * 1e3:.1f} mV, "
         f"from the trim deck on the coefficient copy of the kit) lies "
-        f"{(design.trim.stated_target_v - design.trim.vref_27_v[-1]) * 1e3:.1f} mV above the bottom. A move of the "
-        "range towards it takes the same amount from the signed-off target's room on the top side, where "
-        f"three sigma of the hand's spread is {3 * spread['vref_sigma_mv']:.1f} mV. R2's fixed part moves only "
+        f"{(design.trim.stated_target_v - design.trim.vref_27_v[-1]) * 1e3:.1f} mV above the bottom. Each of the two rooms must hold "
+        f"three sigma of the spread, {3 * spread['vref_sigma_mv']:.1f} mV by the hand's sigma, with the "
+        "samples' mean offset, and a move of the range gives one target the room that it takes from the other. "
+        "R2's fixed part moves only "
         "in splits of whole units; those with the design's series units and two parallel groups that lower "
         "R2 move the range at tt and 27 C by:",
         "",

@@ -30,9 +30,9 @@ NF = 1.0394 (tnf1 = 4.208e-05), XTI = 1.0713, EG = 1.188 eV, TBF1 = 0.00776, TBF
 
 ## R1 and R2
 
-R1 is one string unit (1.41 x 9.5 um, 14081 ohm at tt), which sets the branch current to delta VBE / R1. The least box TC from -40 to 125 C at tt comes at R2 = 4.183 R1 (14.6 ppm/C, Vref 1223.2 mV at 27 C), with no temperature coefficient on the body. With the coefficient that the model file states, it would come at R2 = 3.976 R1 (6.6 ppm/C, Vref 1200.2 mV).
+R1 is one string unit (2.85 x 19.2 um, 13791 ohm at tt), which sets the branch current to delta VBE / R1. The least box TC from -40 to 125 C at tt comes at R2 = 4.178 R1 (14.6 ppm/C, Vref 1223.3 mV at 27 C), with no temperature coefficient on the body. With the coefficient that the model file states, it would come at R2 = 3.970 R1 (6.6 ppm/C, Vref 1200.1 mV).
 
-The ladder at mid-scale (code 16: bits 0 to 3 in the path, bit 4's switch on) is 4133 ohm, so R2's fixed part must be 3.890 units. The nearest split of whole units and at most two parallel groups is 3 units in series with parallel groups of 2, 3 (-0.0562 units). The design table has 3 units with groups of 2, 3, 3.833 units, so R2 = 4.127 R1 at mid-scale.
+The ladder at mid-scale (code 16: bits 0 to 3 in the path, bit 4's switch on) is 4133 ohm, so R2's fixed part must be 3.878 units. The nearest split of whole units and at most two parallel groups is 3 units in series with parallel groups of 2, 3 (-0.0450 units). The design table has 3 units with groups of 2, 5, 3.700 units, so R2 = 4.000 R1 at mid-scale. It departs from the split of least TC, because R2's fixed part also centres the trim range between the signed-off target and the stated coefficient's (Resistor temperature coefficient).
 
 ## Trim
 
@@ -42,44 +42,62 @@ The largest finger resistance is 232.3 ohm (fs_hot, 125 C), where each closed sw
 
 | corner | temp (C) | switch finger (ohm) | LSB (mV) | largest step (mV) | major carry (mV) | range (mV) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 112.9 | 1.662 | 1.662 | 1.662 | 51.5 |
-| tt | 27 | 140.6 | 2.145 | 2.145 | 2.145 | 66.5 |
-| tt | 125 | 188.4 | 2.818 | 2.818 | 2.818 | 87.3 |
-| ss_cold | -40 | 134.9 | 1.658 | 1.658 | 1.658 | 51.4 |
-| ss_cold | 27 | 170.6 | 2.140 | 2.140 | 2.140 | 66.3 |
-| ss_cold | 125 | 231.2 | 2.811 | 2.811 | 2.811 | 87.1 |
-| ff_hot | -40 | 104.4 | 1.667 | 1.667 | 1.667 | 51.7 |
-| ff_hot | 27 | 128.6 | 2.149 | 2.149 | 2.149 | 66.6 |
-| ff_hot | 125 | 170.8 | 2.821 | 2.821 | 2.821 | 87.4 |
-| fs_hot | -40 | 135.3 | 1.662 | 1.662 | 1.662 | 51.5 |
-| fs_hot | 27 | 171.3 | 2.141 | 2.141 | 2.141 | 66.4 |
-| fs_hot | 125 | 232.3 | 2.805 | 2.805 | 2.805 | 87.0 |
-| sf_cold | -40 | 104.5 | 1.661 | 1.661 | 1.661 | 51.5 |
-| sf_cold | 27 | 128.9 | 2.146 | 2.146 | 2.146 | 66.5 |
-| sf_cold | 125 | 171.3 | 2.822 | 2.822 | 2.822 | 87.5 |
+| tt | -40 | 112.9 | 1.697 | 1.697 | 1.697 | 52.6 |
+| tt | 27 | 140.6 | 2.190 | 2.190 | 2.190 | 67.9 |
+| tt | 125 | 188.4 | 2.876 | 2.876 | 2.876 | 89.1 |
+| ss_cold | -40 | 134.9 | 1.692 | 1.692 | 1.692 | 52.5 |
+| ss_cold | 27 | 170.6 | 2.185 | 2.185 | 2.185 | 67.7 |
+| ss_cold | 125 | 231.2 | 2.869 | 2.869 | 2.869 | 88.9 |
+| ff_hot | -40 | 104.4 | 1.702 | 1.702 | 1.702 | 52.8 |
+| ff_hot | 27 | 128.6 | 2.195 | 2.195 | 2.195 | 68.0 |
+| ff_hot | 125 | 170.8 | 2.879 | 2.879 | 2.879 | 89.2 |
+| fs_hot | -40 | 135.3 | 1.697 | 1.697 | 1.697 | 52.6 |
+| fs_hot | 27 | 171.3 | 2.186 | 2.186 | 2.186 | 67.8 |
+| fs_hot | 125 | 232.3 | 2.863 | 2.863 | 2.863 | 88.8 |
+| sf_cold | -40 | 104.5 | 1.696 | 1.696 | 1.696 | 52.6 |
+| sf_cold | 27 | 128.9 | 2.191 | 2.191 | 2.191 | 67.9 |
+| sf_cold | 125 | 171.3 | 2.880 | 2.880 | 2.880 | 89.3 |
 
-The step bound is 3.5 mV at 125 C. The TC that the closed switches add at tt, against ideal switches at the same code (no TC on the resistor bodies), is 2.12 ppm/C at code 16, 3.08 ppm/C at code 23, 4.22 ppm/C at code 31; the bound is 5 ppm/C.
+The step bound is 3.5 mV at 125 C. The TC that the closed switches add at tt, against ideal switches at the same code (no TC on the resistor bodies), is 2.19 ppm/C at code 16, 3.18 ppm/C at code 23, 4.35 ppm/C at code 31; the bound is 5 ppm/C.
 
-Unit mismatch moves the major-carry step by a sigma of 32.6 ohm, 0.34 mV at tt and 125 C, so one sigma takes the nominal 2.82 mV to 3.16 mV and three sigma to 3.85 mV, inside the specification's 4 mV step limit, which also holds under mismatch at 125 C.
+Unit mismatch moves the major-carry step by a sigma of 32.6 ohm, 0.35 mV at tt and 125 C, so one sigma takes the nominal 2.88 mV to 3.23 mV and three sigma to 3.93 mV, inside the specification's 4 mV step limit, which also holds under mismatch at 125 C.
 
 ## Spread
 
-The mirror devices have a threshold mismatch of 12 mV um over the root of their gate area (8 fingers of 16/8 um). At gm/ID = 13.77 /V (ngspice, tt, 27 C) the mirror's current error has a sigma of 0.73%. A mirror error e moves Vref by -0.495 V times e, so the mirror adds 3.61 mV of sigma. The resistor ratio (area law 4.64% um) has a sigma of 1.38%, 6.38 mV, and the NPN saturation-current ratio 0.50%, 2.49 mV. The expected Vref sigma is 7.74 mV, so three sigma is 23.2 mV against half the trim range at tt and 27 C, 33.2 mV. The trim target lies at code 15.95 of the design table, 32.3 mV inside the nearer end of the range at the same LSB, so the range holds three sigma on each side of the target.
+Each class of devices adds its own sigma to the 27 C Vref at tt and mid-scale, and the classes add as a root sum of squares. A resistor class moves Vref by the relative sigma of the resistance it belongs to times the slope of Vref against that resistance: 448 mV for R2, the PTAT term (Vref less VBE1, 448 mV), and 477 mV for R1, which also moves VBE1 through the branch current. The body of a res_xhigh_po unit follows the kit's area law (4.64% um), and both heads of a unit take one draw of 6.3% over the root of the width in um. R1 is one unit with a sigma of 0.624%, of which the body alone gives 0.623%. R2's fixed part and the ladder at mid-scale (bits 0 to 3 in the path, bit 4's switch on) are divided by the whole of R2. The closed switch adds its threshold mismatch over an overdrive of 1 V, which its gate at vdd exceeds, so its share is an upper bound.
+
+The mirror devices have a threshold mismatch of 12 mV um over the root of their gate area (8 fingers of 16/8 um). At gm/ID = 13.69 /V (ngspice, tt, 27 C) the current error between the diode and c2 devices has a sigma of 0.73%, and an error e moves Vref by -0.481 V times e. The output stage and the bias outputs leave the core's currents alone.
+
+The NPN term comes from the core's equations with each unit's own draws of IS (0.474%), BF (5.25%) and ISE (5%), Q1's unit and Q2's 8 units apart. A saturation-current error moves Vref by less than a mirror error of the same size, because the collector currents stay equal.
+
+The rest of the block (the start-up branch, the compensation capacitor with its nulling resistor, and the output stage's pull-down) is taken as zero. The start-up transistor is off in normal operation, the capacitor and the nulling resistor carry no DC current, and the pull-down's mismatch moves only the output stage's current, whose effect on Vref is divided by the loop gain.
+
+| class | sigma (mV) |
+|---|---|
+| R1 | 2.97 |
+| R2's fixed part | 1.24 |
+| ladder | 0.17 |
+| NPN | 1.32 |
+| mirror | 3.49 |
+| rest | 0.00 |
+| root sum of squares | 4.93 |
+
+Three sigma is 14.8 mV against half the trim range at tt and 27 C, 33.9 mV. The trim target lies at code 9.55 of the design table, 20.9 mV inside the nearer end of the range at the same LSB, so the range holds three sigma on each side of the target.
 
 ## Resistor temperature coefficient
 
-The branch current is delta VBE / R1. With the body of R1 flat, as ngspice takes it, the current at tt goes as T^1.082 between -40 and 125 C, close to PTAT. With the coefficient that the model file states, R1 falls from 16.48 to 10.99 kohm over the same range and the current goes as T^1.839. The drop across R2 then rises faster than PTAT, so less of it is needed against VBE1: the least-TC target moves from 1223.2 to 1200.2 mV at 27 C, 23.1 mV down. The sign-off judges the kit as ngspice applies it, so the signed-off trim target stays the one without the coefficient.
+The branch current is delta VBE / R1. With the body of R1 flat, as ngspice takes it, the current at tt goes as T^1.081 between -40 and 125 C, close to PTAT. With the coefficient that the model file states, R1 falls from 16.14 to 10.76 kohm over the same range and the current goes as T^1.840. The drop across R2 then rises faster than PTAT, so less of it is needed against VBE1: the least-TC target moves from 1223.3 to 1200.1 mV at 27 C, 23.2 mV down. The sign-off judges the kit as ngspice applies it, so the signed-off trim target stays the one without the coefficient.
 
-The signed-off target of the design table (1217.9 mV) lies 34.2 mV below the top of the 27 C range (code 0) and 32.3 mV above its bottom (code 31). The stated coefficient's target of the design table (1192.2 mV, from the trim deck on the coefficient copy of the kit) lies 6.6 mV above the bottom. A move of the range towards it takes the same amount from the signed-off target's room on the top side, where three sigma of the hand's spread is 23.2 mV. R2's fixed part moves only in splits of whole units; those with the design's series units and two parallel groups that lower R2 move the range at tt and 27 C by:
+The signed-off target of the design table (1218.3 mV) lies 20.9 mV below the top of the 27 C range (code 0) and 47.0 mV above its bottom (code 31). The stated coefficient's target of the design table (1192.1 mV, from the trim deck on the coefficient copy of the kit) lies 20.9 mV above the bottom. Each of the two rooms must hold three sigma of the spread, 14.8 mV by the hand's sigma, with the samples' mean offset, and a move of the range gives one target the room that it takes from the other. R2's fixed part moves only in splits of whole units; those with the design's series units and two parallel groups that lower R2 move the range at tt and 27 C by:
 
 | parallel groups | move (mV) |
 |---|---|
-| 2, 4 | -9.34 |
-| 2, 5 | -14.94 |
-| 2, 6 | -18.68 |
-| 3, 3 | -18.68 |
+| 2, 6 | -3.74 |
+| 3, 3 | -3.74 |
+| 3, 4 | -13.07 |
+| 3, 5 | -18.68 |
 
-A wider LSB widens the range on both sides. The hand's three-sigma major carry at tt and 125 C is 3.85 mV, so the LSB may grow by at most 3.8% before it reaches the specification's 4 mV step limit.
+A wider LSB widens the range on both sides. The hand's three-sigma major carry at tt and 125 C is 3.93 mV, so the LSB may grow by at most 1.7% before it reaches the specification's 4 mV step limit.
 
 ## Schematic operating point
 
@@ -87,41 +105,41 @@ The block's schematic (`xschem/brokaw.sch`, netlisted by `make views`) at mid-sc
 
 | corner | temp (C) | Q1 / Q2 current (uA) | c1 (V) | c2 (V) | vref (V) | Q1 / Q2 base-collector (mV) | base-current ratio |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 2.922 / 2.920, 2.923 | 2.094 / 2.094 | 2.094 / 2.074 | 1.2152 / 1.2152 | -879 / -879, -859 | 5.42% / 5.43% |
-| tt | 27 | 3.872 / 3.880, 3.881 | 2.179 / 2.179 | 2.179 / 2.178 | 1.2167 / 1.2178 | -963 / -961, -960 | 2.75% / 2.76% |
-| tt | 125 | 5.212 / 5.241, 5.237 | 2.301 / 2.301 | 2.301 / 2.326 | 1.2115 / 1.2151 | -1090 / -1085, -1111 | 1.51% / 1.52% |
-| ss_cold | -40 | 2.589 / 2.588, 2.590 | 1.460 / 1.460 | 1.460 / 1.442 | 1.2163 / 1.2162 | -243 / -244, -226 | 3.32% / 3.32% |
-| ss_cold | 27 | 3.400 / 3.406, 3.406 | 1.547 / 1.547 | 1.547 / 1.547 | 1.2180 / 1.2190 | -329 / -328, -328 | 1.71% / 1.71% |
-| ss_cold | 125 | 4.556 / 4.580, 4.576 | 1.672 / 1.671 | 1.672 / 1.698 | 1.2133 / 1.2166 | -459 / -455, -481 | 0.95% / 0.95% |
-| ff_hot | -40 | 3.286 / 3.283, 3.288 | 2.428 / 2.428 | 2.428 / 2.402 | 1.2145 / 1.2145 | -1213 / -1214, -1187 | 10.54% / 10.55% |
-| ff_hot | 27 | 4.451 / 4.461, 4.462 | 2.510 / 2.510 | 2.510 / 2.505 | 1.2158 / 1.2170 | -1295 / -1293, -1288 | 5.30% / 5.32% |
-| ff_hot | 125 | 6.055 / 6.090, 6.086 | 2.628 / 2.628 | 2.628 / 2.651 | 1.2103 / 1.2144 | -1418 / -1414, -1437 | 2.90% / 2.92% |
-| fs_hot | -40 | 3.285 / 3.281, 3.286 | 1.569 / 1.569 | 1.569 / 1.540 | 1.2147 / 1.2146 | -354 / -354, -325 | 10.58% / 10.60% |
-| fs_hot | 27 | 4.450 / 4.459, 4.460 | 1.651 / 1.651 | 1.651 / 1.643 | 1.2160 / 1.2172 | -435 / -434, -426 | 5.33% / 5.34% |
-| fs_hot | 125 | 6.054 / 6.089, 6.086 | 1.769 / 1.769 | 1.769 / 1.790 | 1.2107 / 1.2147 | -559 / -554, -575 | 2.91% / 2.93% |
-| sf_cold | -40 | 2.591 / 2.590, 2.592 | 2.319 / 2.319 | 2.319 / 2.304 | 1.2159 / 1.2159 | -1103 / -1103, -1088 | 3.27% / 3.27% |
-| sf_cold | 27 | 3.401 / 3.407, 3.407 | 2.407 / 2.407 | 2.407 / 2.408 | 1.2175 / 1.2185 | -1189 / -1188, -1190 | 1.68% / 1.69% |
-| sf_cold | 125 | 4.556 / 4.580, 4.576 | 2.531 / 2.531 | 2.531 / 2.558 | 1.2126 / 1.2159 | -1318 / -1315, -1342 | 0.94% / 0.94% |
+| tt | -40 | 2.983 / 2.982, 2.985 | 2.093 / 2.093 | 2.093 / 2.073 | 1.2047 / 1.2047 | -888 / -888, -869 | 5.42% / 5.43% |
+| tt | 27 | 3.954 / 3.963, 3.963 | 2.178 / 2.178 | 2.178 / 2.178 | 1.2030 / 1.2042 | -975 / -973, -974 | 2.75% / 2.76% |
+| tt | 125 | 5.319 / 5.350, 5.345 | 2.299 / 2.299 | 2.299 / 2.328 | 1.1933 / 1.1970 | -1106 / -1102, -1131 | 1.51% / 1.52% |
+| ss_cold | -40 | 2.644 / 2.643, 2.645 | 1.459 / 1.459 | 1.459 / 1.443 | 1.2057 / 1.2057 | -253 / -253, -237 | 3.31% / 3.32% |
+| ss_cold | 27 | 3.471 / 3.479, 3.478 | 1.546 / 1.546 | 1.546 / 1.547 | 1.2043 / 1.2053 | -342 / -340, -342 | 1.70% / 1.71% |
+| ss_cold | 125 | 4.649 / 4.674, 4.670 | 1.670 / 1.669 | 1.670 / 1.699 | 1.1951 / 1.1985 | -475 / -471, -501 | 0.95% / 0.95% |
+| ff_hot | -40 | 3.356 / 3.353, 3.357 | 2.427 / 2.427 | 2.427 / 2.401 | 1.2040 / 1.2040 | -1223 / -1223, -1197 | 10.54% / 10.55% |
+| ff_hot | 27 | 4.546 / 4.556, 4.557 | 2.509 / 2.509 | 2.509 / 2.505 | 1.2021 / 1.2034 | -1307 / -1305, -1302 | 5.30% / 5.32% |
+| ff_hot | 125 | 6.180 / 6.218, 6.213 | 2.626 / 2.626 | 2.626 / 2.654 | 1.1921 / 1.1962 | -1434 / -1430, -1457 | 2.90% / 2.92% |
+| fs_hot | -40 | 3.354 / 3.351, 3.356 | 1.567 / 1.567 | 1.567 / 1.539 | 1.2041 / 1.2041 | -363 / -363, -335 | 10.58% / 10.60% |
+| fs_hot | 27 | 4.545 / 4.555, 4.556 | 1.650 / 1.649 | 1.650 / 1.643 | 1.2024 / 1.2036 | -447 / -446, -440 | 5.32% / 5.34% |
+| fs_hot | 125 | 6.179 / 6.217, 6.212 | 1.767 / 1.767 | 1.767 / 1.792 | 1.1925 / 1.1966 | -575 / -570, -596 | 2.91% / 2.93% |
+| sf_cold | -40 | 2.645 / 2.644, 2.646 | 2.318 / 2.318 | 2.318 / 2.304 | 1.2054 / 1.2054 | -1113 / -1113, -1099 | 3.27% / 3.27% |
+| sf_cold | 27 | 3.472 / 3.479, 3.479 | 2.405 / 2.405 | 2.405 / 2.408 | 1.2038 / 1.2049 | -1201 / -1200, -1203 | 1.68% / 1.68% |
+| sf_cold | 125 | 4.650 / 4.675, 4.671 | 2.529 / 2.529 | 2.529 / 2.560 | 1.1944 / 1.1978 | -1335 / -1331, -1362 | 0.93% / 0.94% |
 
 | corner | temp (C) | C1 margin (V) | C2 margin (V) | IBIAS_A margin (V) | IBIAS_B margin (V) | VREF margin (V) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1.121 / 1.121 | 1.121 / 1.141 | 2.215 / 2.215 | 2.215 / 2.215 | 2.000 / 1.988 |
-| tt | 27 | 1.006 / 1.006 | 1.006 / 1.007 | 2.185 / 2.185 | 2.185 / 2.185 | 1.969 / 1.967 |
-| tt | 125 | 0.841 / 0.842 | 0.841 / 0.816 | 2.142 / 2.142 | 2.142 / 2.142 | 1.931 / 1.944 |
-| ss_cold | -40 | 1.159 / 1.159 | 1.159 / 1.176 | 1.618 / 1.618 | 1.618 / 1.618 | 1.402 / 1.392 |
-| ss_cold | 27 | 1.043 / 1.043 | 1.043 / 1.044 | 1.591 / 1.591 | 1.591 / 1.591 | 1.373 / 1.371 |
-| ss_cold | 125 | 0.878 / 0.878 | 0.878 / 0.852 | 1.550 / 1.550 | 1.550 / 1.550 | 1.337 / 1.350 |
-| ff_hot | -40 | 1.083 / 1.083 | 1.083 / 1.110 | 2.511 / 2.511 | 2.511 / 2.511 | 2.297 / 2.280 |
-| ff_hot | 27 | 0.969 / 0.969 | 0.969 / 0.975 | 2.480 / 2.479 | 2.480 / 2.479 | 2.264 / 2.259 |
-| ff_hot | 125 | 0.805 / 0.805 | 0.805 / 0.782 | 2.433 / 2.433 | 2.433 / 2.433 | 2.223 / 2.235 |
-| fs_hot | -40 | 1.043 / 1.043 | 1.043 / 1.072 | 1.612 / 1.612 | 1.612 / 1.612 | 1.397 / 1.379 |
-| fs_hot | 27 | 0.929 / 0.929 | 0.929 / 0.937 | 1.580 / 1.580 | 1.580 / 1.580 | 1.364 / 1.357 |
-| fs_hot | 125 | 0.765 / 0.765 | 0.765 / 0.744 | 1.534 / 1.534 | 1.534 / 1.534 | 1.323 / 1.333 |
-| sf_cold | -40 | 1.199 / 1.199 | 1.199 / 1.214 | 2.518 / 2.518 | 2.518 / 2.518 | 2.302 / 2.293 |
-| sf_cold | 27 | 1.084 / 1.084 | 1.084 / 1.082 | 2.490 / 2.490 | 2.490 / 2.490 | 2.273 / 2.273 |
-| sf_cold | 125 | 0.918 / 0.919 | 0.918 / 0.891 | 2.449 / 2.449 | 2.449 / 2.449 | 2.237 / 2.251 |
+| tt | -40 | 1.122 / 1.122 | 1.122 / 1.141 | 2.214 / 2.214 | 2.214 / 2.214 | 2.010 / 1.998 |
+| tt | 27 | 1.007 / 1.007 | 1.007 / 1.006 | 2.185 / 2.184 | 2.185 / 2.184 | 1.982 / 1.981 |
+| tt | 125 | 0.842 / 0.842 | 0.842 / 0.812 | 2.141 / 2.141 | 2.141 / 2.141 | 1.948 / 1.963 |
+| ss_cold | -40 | 1.159 / 1.159 | 1.159 / 1.175 | 1.618 / 1.618 | 1.618 / 1.618 | 1.412 / 1.403 |
+| ss_cold | 27 | 1.044 / 1.044 | 1.044 / 1.042 | 1.590 / 1.590 | 1.590 / 1.590 | 1.385 / 1.385 |
+| ss_cold | 125 | 0.879 / 0.879 | 0.879 / 0.849 | 1.549 / 1.548 | 1.549 / 1.548 | 1.354 / 1.369 |
+| ff_hot | -40 | 1.084 / 1.084 | 1.084 / 1.109 | 2.511 / 2.511 | 2.511 / 2.511 | 2.307 / 2.290 |
+| ff_hot | 27 | 0.970 / 0.970 | 0.970 / 0.973 | 2.478 / 2.478 | 2.478 / 2.478 | 2.276 / 2.273 |
+| ff_hot | 125 | 0.806 / 0.806 | 0.806 / 0.778 | 2.432 / 2.432 | 2.432 / 2.432 | 2.240 / 2.255 |
+| fs_hot | -40 | 1.044 / 1.043 | 1.044 / 1.071 | 1.611 / 1.611 | 1.611 / 1.611 | 1.407 / 1.389 |
+| fs_hot | 27 | 0.929 / 0.929 | 0.929 / 0.935 | 1.579 / 1.579 | 1.579 / 1.579 | 1.376 / 1.371 |
+| fs_hot | 125 | 0.765 / 0.765 | 0.765 / 0.740 | 1.533 / 1.532 | 1.533 / 1.532 | 1.340 / 1.353 |
+| sf_cold | -40 | 1.200 / 1.200 | 1.200 / 1.213 | 2.518 / 2.518 | 2.518 / 2.518 | 2.312 / 2.304 |
+| sf_cold | 27 | 1.084 / 1.084 | 1.084 / 1.082 | 2.489 / 2.489 | 2.489 / 2.489 | 2.286 / 2.286 |
+| sf_cold | 125 | 0.919 / 0.919 | 0.919 / 0.888 | 2.448 / 2.448 | 2.448 / 2.448 | 2.254 / 2.270 |
 
-The smallest PMOS margin in ngspice is 0.744 V (budget at least 0.1 V), and the largest base-collector bias is -226 mV (budget at most 300 mV of forward bias). Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio.
+The smallest PMOS margin in ngspice is 0.740 V (budget at least 0.1 V), and the largest base-collector bias is -237 mV (budget at most 300 mV of forward bias). Hand and ngspice agree within 2% on the currents, node voltages and base-current ratio.
 
 ## Start-up branch
 
@@ -129,23 +147,23 @@ The start-up resistor feeds two diode-connected units stacked from sb to vss, an
 
 | corner | temp (C) | sb (V) | branch current (uA) | start-up transistor (pA) | vref shift (nV) |
 |---|---|---|---|---|---|
-| tt | -40 | 1.691 | 1.701 / 1.703 | 1.16 | 0.40 |
-| tt | 27 | 1.470 | 1.934 / 1.936 | 0.69 | 0.28 |
-| tt | 125 | 1.137 | 2.287 / 2.289 | -0.34 | -0.11 |
-| ss_cold | -40 | 1.675 | 0.942 / 0.943 | 1.03 | 0.44 |
-| ss_cold | 27 | 1.453 | 1.146 / 1.147 | 0.57 | 0.28 |
-| ss_cold | 125 | 1.118 | 1.454 / 1.455 | -0.44 | -0.34 |
-| ff_hot | -40 | 1.694 | 2.370 / 2.373 | 1.23 | 0.30 |
-| ff_hot | 27 | 1.475 | 2.642 / 2.646 | 0.74 | 0.24 |
-| ff_hot | 125 | 1.141 | 3.057 / 3.061 | -0.30 | -0.07 |
-| fs_hot | -40 | 1.668 | 1.283 / 1.284 | 1.02 | 0.31 |
-| fs_hot | 27 | 1.446 | 1.559 / 1.561 | 0.56 | 0.11 |
-| fs_hot | 125 | 1.110 | 1.977 / 1.979 | -0.46 | -0.17 |
-| sf_cold | -40 | 1.700 | 1.746 / 1.748 | 1.24 | 0.59 |
-| sf_cold | 27 | 1.481 | 1.947 / 1.949 | 0.75 | 0.37 |
-| sf_cold | 125 | 1.149 | 2.252 / 2.255 | -0.28 | -0.20 |
+| tt | -40 | 1.691 | 1.701 / 1.703 | 1.28 | 0.47 |
+| tt | 27 | 1.470 | 1.934 / 1.936 | 0.79 | 0.35 |
+| tt | 125 | 1.137 | 2.287 / 2.289 | -0.23 | -0.18 |
+| ss_cold | -40 | 1.675 | 0.942 / 0.943 | 1.10 | 0.43 |
+| ss_cold | 27 | 1.453 | 1.146 / 1.147 | 0.64 | 0.33 |
+| ss_cold | 125 | 1.118 | 1.454 / 1.455 | -0.36 | -0.30 |
+| ff_hot | -40 | 1.694 | 2.370 / 2.373 | 1.37 | 0.42 |
+| ff_hot | 27 | 1.475 | 2.642 / 2.646 | 0.88 | 0.18 |
+| ff_hot | 125 | 1.141 | 3.057 / 3.061 | -0.17 | -0.06 |
+| fs_hot | -40 | 1.668 | 1.283 / 1.284 | 1.09 | 0.25 |
+| fs_hot | 27 | 1.446 | 1.559 / 1.561 | 0.63 | 0.18 |
+| fs_hot | 125 | 1.110 | 1.977 / 1.979 | -0.38 | -0.16 |
+| sf_cold | -40 | 1.700 | 1.746 / 1.748 | 1.39 | 0.64 |
+| sf_cold | 27 | 1.481 | 1.947 / 1.949 | 0.88 | 0.44 |
+| sf_cold | 125 | 1.149 | 2.252 / 2.255 | -0.16 | -0.08 |
 
-At 27 C the branch moves vref by at most 0.37 nV (bound 0.1 mV). The start-up transient is the startup bench's.
+At 27 C the branch moves vref by at most 0.44 nV (bound 0.1 mV). The start-up transient is the startup bench's.
 
 ## Supply current
 
@@ -153,22 +171,22 @@ Five branch currents (the core's two, the output stage and the two bias outputs)
 
 | corner | -40 C (uA) | 27 C (uA) | 125 C (uA) |
 |---|---|---|---|
-| tt | 16.6 | 21.4 | 28.1 |
-| ss_cold | 14.9 | 19.0 | 24.8 |
-| ff_hot | 18.4 | 24.2 | 32.3 |
-| fs_hot | 18.4 | 24.2 | 32.3 |
-| sf_cold | 14.9 | 19.0 | 24.8 |
+| tt | 16.9 | 21.8 | 28.6 |
+| ss_cold | 15.2 | 19.4 | 25.2 |
+| ff_hot | 18.8 | 24.7 | 32.9 |
+| fs_hot | 18.8 | 24.7 | 32.9 |
+| sf_cold | 15.2 | 19.4 | 25.2 |
 
 ## Headroom at ss_cold, 2.7 V
 
 | quantity | value | bound |
 |---|---|---|
-| VSG of a mirror device (ngspice) | 1240 mV | |
-| collectors c1, c2 | 1460 mV | |
-| Vref | 1216 mV | |
-| base-collector bias of Q1 and Q2, forward positive | -244 mV | at most 300 mV |
+| VSG of a mirror device (ngspice) | 1241 mV | |
+| collectors c1, c2 | 1459 mV | |
+| Vref | 1206 mV | |
+| base-collector bias of Q1 and Q2, forward positive | -253 mV | at most 300 mV |
 | bias output into 1.0 V, margin over VDSAT | 1618 mV | at least 100 mV |
-| output stage, margin over VDSAT | 1402 mV | at least 100 mV |
+| output stage, margin over VDSAT | 1412 mV | at least 100 mV |
 | diode and c2 devices, margin over VDSAT | 1159 mV | at least 100 mV |
 
 ## Operating points
@@ -177,40 +195,40 @@ The core (Q1, Q2, R1 and R2 from the design table with the kit's devices, collec
 
 | corner | temp (C) | branch current hand / ngspice | delta VBE hand / ngspice | VBE of Q1 hand / ngspice | Vref hand / ngspice | base current / branch current |
 |---|---|---|---|---|---|---|
-| tt | -40 | 2.921 / 2.924 uA (-0.10%) | 43.39 / 43.43 mV (-0.09%) | 857.5 / 857.5 mV (-0.01%) | 1215.3 / 1215.7 mV (-0.04%) | 5.4% |
-| tt | 27 | 3.872 / 3.880 uA (-0.21%) | 56.06 / 56.16 mV (-0.19%) | 754.3 / 754.5 mV (-0.02%) | 1216.7 / 1217.9 mV (-0.09%) | 2.8% |
-| tt | 125 | 5.212 / 5.234 uA (-0.43%) | 74.41 / 74.70 mV (-0.39%) | 597.9 / 598.4 mV (-0.08%) | 1211.6 / 1214.7 mV (-0.25%) | 1.5% |
-| ss_cold | -40 | 2.589 / 2.592 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 859.0 / 859.0 mV (-0.01%) | 1216.3 / 1216.7 mV (-0.03%) | 3.3% |
-| ss_cold | 27 | 3.400 / 3.406 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 756.0 / 756.2 mV (-0.02%) | 1218.0 / 1219.1 mV (-0.08%) | 1.7% |
-| ss_cold | 125 | 4.556 / 4.573 uA (-0.38%) | 74.37 / 74.63 mV (-0.35%) | 600.0 / 600.4 mV (-0.07%) | 1213.4 / 1216.1 mV (-0.22%) | 1.0% |
-| ff_hot | -40 | 3.286 / 3.290 uA (-0.11%) | 43.50 / 43.54 mV (-0.10%) | 855.7 / 855.8 mV (-0.01%) | 1214.5 / 1215.0 mV (-0.04%) | 10.5% |
-| ff_hot | 27 | 4.451 / 4.462 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.5 / 752.7 mV (-0.03%) | 1215.8 / 1217.1 mV (-0.11%) | 5.3% |
-| ff_hot | 125 | 6.054 / 6.084 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 595.9 / 596.4 mV (-0.10%) | 1210.4 / 1214.0 mV (-0.30%) | 2.9% |
-| fs_hot | -40 | 3.285 / 3.288 uA (-0.11%) | 43.50 / 43.55 mV (-0.10%) | 855.8 / 855.9 mV (-0.01%) | 1214.7 / 1215.2 mV (-0.04%) | 10.6% |
-| fs_hot | 27 | 4.450 / 4.461 uA (-0.24%) | 56.14 / 56.27 mV (-0.22%) | 752.7 / 752.9 mV (-0.03%) | 1216.0 / 1217.4 mV (-0.11%) | 5.3% |
-| fs_hot | 125 | 6.054 / 6.083 uA (-0.49%) | 74.48 / 74.83 mV (-0.46%) | 596.0 / 596.6 mV (-0.10%) | 1210.8 / 1214.4 mV (-0.30%) | 2.9% |
-| sf_cold | -40 | 2.591 / 2.593 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 858.7 / 858.7 mV (-0.01%) | 1215.9 / 1216.3 mV (-0.03%) | 3.3% |
-| sf_cold | 27 | 3.401 / 3.407 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 755.6 / 755.8 mV (-0.02%) | 1217.5 / 1218.6 mV (-0.08%) | 1.7% |
-| sf_cold | 125 | 4.556 / 4.573 uA (-0.37%) | 74.37 / 74.62 mV (-0.34%) | 599.5 / 599.9 mV (-0.07%) | 1212.7 / 1215.4 mV (-0.22%) | 0.9% |
+| tt | -40 | 2.983 / 2.986 uA (-0.11%) | 43.39 / 43.43 mV (-0.09%) | 857.9 / 858.0 mV (-0.01%) | 1204.7 / 1205.1 mV (-0.04%) | 5.4% |
+| tt | 27 | 3.954 / 3.963 uA (-0.22%) | 56.06 / 56.17 mV (-0.19%) | 754.9 / 755.0 mV (-0.02%) | 1203.1 / 1204.2 mV (-0.09%) | 2.8% |
+| tt | 125 | 5.319 / 5.342 uA (-0.43%) | 74.41 / 74.71 mV (-0.40%) | 598.6 / 599.1 mV (-0.08%) | 1193.5 / 1196.5 mV (-0.26%) | 1.5% |
+| ss_cold | -40 | 2.644 / 2.646 uA (-0.10%) | 43.34 / 43.38 mV (-0.08%) | 859.4 / 859.5 mV (-0.01%) | 1205.7 / 1206.1 mV (-0.03%) | 3.3% |
+| ss_cold | 27 | 3.471 / 3.478 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 756.6 / 756.7 mV (-0.02%) | 1204.4 / 1205.4 mV (-0.08%) | 1.7% |
+| ss_cold | 125 | 4.649 / 4.667 uA (-0.38%) | 74.37 / 74.64 mV (-0.35%) | 600.7 / 601.1 mV (-0.07%) | 1195.2 / 1197.9 mV (-0.22%) | 1.0% |
+| ff_hot | -40 | 3.356 / 3.360 uA (-0.12%) | 43.51 / 43.55 mV (-0.10%) | 856.2 / 856.2 mV (-0.01%) | 1204.0 / 1204.5 mV (-0.04%) | 10.5% |
+| ff_hot | 27 | 4.546 / 4.557 uA (-0.24%) | 56.15 / 56.27 mV (-0.22%) | 753.1 / 753.3 mV (-0.03%) | 1202.1 / 1203.5 mV (-0.11%) | 5.3% |
+| ff_hot | 125 | 6.179 / 6.210 uA (-0.50%) | 74.49 / 74.84 mV (-0.47%) | 596.6 / 597.2 mV (-0.10%) | 1192.2 / 1195.8 mV (-0.30%) | 2.9% |
+| fs_hot | -40 | 3.354 / 3.358 uA (-0.12%) | 43.51 / 43.55 mV (-0.10%) | 856.3 / 856.3 mV (-0.01%) | 1204.1 / 1204.6 mV (-0.04%) | 10.6% |
+| fs_hot | 27 | 4.545 / 4.556 uA (-0.25%) | 56.15 / 56.27 mV (-0.22%) | 753.2 / 753.4 mV (-0.03%) | 1202.4 / 1203.7 mV (-0.11%) | 5.3% |
+| fs_hot | 125 | 6.179 / 6.209 uA (-0.50%) | 74.49 / 74.84 mV (-0.47%) | 596.7 / 597.3 mV (-0.10%) | 1192.6 / 1196.2 mV (-0.30%) | 2.9% |
+| sf_cold | -40 | 2.645 / 2.647 uA (-0.10%) | 43.34 / 43.37 mV (-0.08%) | 859.1 / 859.2 mV (-0.01%) | 1205.4 / 1205.7 mV (-0.03%) | 3.3% |
+| sf_cold | 27 | 3.472 / 3.479 uA (-0.19%) | 56.02 / 56.11 mV (-0.17%) | 756.2 / 756.3 mV (-0.02%) | 1203.9 / 1204.9 mV (-0.08%) | 1.7% |
+| sf_cold | 125 | 4.650 / 4.667 uA (-0.38%) | 74.37 / 74.63 mV (-0.35%) | 600.2 / 600.6 mV (-0.07%) | 1194.5 / 1197.2 mV (-0.22%) | 0.9% |
 
 The bias around the core follows from the mirror device's VSG at each hand branch current, from a one-device ngspice run (8 fingers, the corner's supply). The schematic's own values join this table when the schematic is drawn.
 
 | corner | temp (C) | VSG (mV) | c1, c2 (mV) | base-collector bias, forward positive (mV) | bias output into 1.0 V, margin (mV) | output stage, margin (mV) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 1206 | 2094 | -879 | 2215 | 2000 |
-| tt | 27 | 1121 | 2179 | -963 | 2185 | 1969 |
-| tt | 125 | 999 | 2301 | -1089 | 2142 | 1931 |
-| ss_cold | -40 | 1240 | 1460 | -243 | 1618 | 1402 |
-| ss_cold | 27 | 1153 | 1547 | -329 | 1591 | 1373 |
-| ss_cold | 125 | 1028 | 1672 | -458 | 1550 | 1336 |
-| ff_hot | -40 | 1172 | 2428 | -1213 | 2511 | 2297 |
-| ff_hot | 27 | 1090 | 2510 | -1295 | 2480 | 2264 |
-| ff_hot | 125 | 972 | 2628 | -1418 | 2433 | 2223 |
-| fs_hot | -40 | 1131 | 1569 | -354 | 1612 | 1397 |
-| fs_hot | 27 | 1049 | 1651 | -435 | 1580 | 1364 |
-| fs_hot | 125 | 931 | 1769 | -559 | 1534 | 1323 |
-| sf_cold | -40 | 1281 | 2319 | -1103 | 2518 | 2302 |
-| sf_cold | 27 | 1193 | 2407 | -1189 | 2490 | 2273 |
-| sf_cold | 125 | 1069 | 2531 | -1318 | 2449 | 2237 |
+| tt | -40 | 1207 | 2093 | -888 | 2214 | 2010 |
+| tt | 27 | 1122 | 2178 | -975 | 2185 | 1981 |
+| tt | 125 | 1001 | 2299 | -1106 | 2141 | 1948 |
+| ss_cold | -40 | 1241 | 1459 | -253 | 1618 | 1412 |
+| ss_cold | 27 | 1154 | 1546 | -341 | 1590 | 1385 |
+| ss_cold | 125 | 1030 | 1670 | -475 | 1549 | 1353 |
+| ff_hot | -40 | 1173 | 2427 | -1223 | 2511 | 2307 |
+| ff_hot | 27 | 1091 | 2509 | -1307 | 2478 | 2276 |
+| ff_hot | 125 | 974 | 2626 | -1434 | 2432 | 2240 |
+| fs_hot | -40 | 1133 | 1567 | -363 | 1611 | 1407 |
+| fs_hot | 27 | 1050 | 1650 | -447 | 1579 | 1376 |
+| fs_hot | 125 | 933 | 1767 | -575 | 1533 | 1340 |
+| sf_cold | -40 | 1282 | 2318 | -1113 | 2518 | 2312 |
+| sf_cold | 27 | 1195 | 2405 | -1201 | 2489 | 2286 |
+| sf_cold | 125 | 1071 | 2529 | -1335 | 2448 | 2254 |
 
 Figures that differ from ngspice by more than 2%: none.
