@@ -1,5 +1,6 @@
 """The budget bench's classes on the schematic and the extracted block, its switched copy, and its reading."""
 
+import dataclasses
 import math
 import random
 import re
@@ -71,11 +72,11 @@ def test_flat_classes():
     assert sorted({device.model for device in rest}) == [NPN, PFET, "sky130_fd_pr__res_xhigh_po_0p69"]
 
 
-def test_flat_and_schematic_agree_on_the_views_of_the_case():
-    if design.load().string.unit_width != FLAT_GEOMETRY[0][0]:
-        pytest.skip("the string's unit has moved on from the flat case's")
-    members = budget.classify(budget.schematic_netlist())
-    assert budget.counts(members) == FLAT_COUNTS
+def test_flat_case_follows_its_own_design_table():
+    # the case was extracted with R2's parallel groups of 2 and 3, and every other count as today
+    table = design.load()
+    string = design.Section("string", {**table.string.values, "r2_parallel_groups": [2, 3]})
+    assert expected_counts(dataclasses.replace(table, string=string)) == FLAT_COUNTS
 
 
 def renumbered(text, seed):
