@@ -398,16 +398,22 @@ covering run exists and passes.
        hand and measured sigma plus the mean; the LSB grows by at most 3.9%.
      - trim_range_mc in the sign-off; ``make mc SAMPLES=300`` with the
        top-side margin's mean minus three sigma at least zero.
-     - Covered: the range is not moved. The signed-off target lies 34.2 mV
-       below the top of the 27 C range. Three times the larger sigma (the
-       sign-off's 8.80 mV over its 40 samples, against the hand's 7.74 mV)
-       plus the mean offset of 0.95 mV is 27.4 mV, so the range may move by
-       at most 6.8 mV. The smallest move of a whole-unit split is 9.34 mV
-       (``doc/hand_analysis.md``, Resistor temperature coefficient). The LSB
-       may grow by 3.8% at most by the hand's carry sigma, which would widen
-       the range by about 1.3 mV on each side, and was not taken. trim_range_mc
-       is unchanged in the sign-off, and ``make mc SAMPLES=300`` was not run
-       again, because the block did not change.
+     - Covered again by ``make mc SAMPLES=300`` on commit 47b02f6, for both
+       targets and both sides of the range. The string's units were given
+       four times the area (2.85 x 19.2 um), which takes the sigma of the
+       27 C reading from 8.80 to 5.27 mV over the sign-off's 40 samples
+       (``doc/mismatch_budget.md``) and to 4.71 mV over the 300, and R2's
+       fixed part of 3.700 units (groups of 2 and 5) centres the range, so
+       that the signed-off target lies 20.9 mV below its top and the stated
+       coefficient's target 20.9 mV above its bottom at tt. Over the 300
+       samples the top-side margin (trim_range_mc) has a mean of 21.05 mV and
+       a sigma of 5.04 mV, 5.92 mV of mean less three sigma and 6.88 mV at
+       worst, and the bottom-side margin of the stated target
+       (trim_range_stated_mc) 20.77 mV and 4.39 mV, 7.59 mV and 9.39 mV. The
+       LSB grew by 2% and the step at 125 C reads at most 3.929 mV over the
+       300 samples, inside 4 mV. In the sign-off run on commit 47b02f6
+       trim_range, trim_range_stated and their 40-sample rows are met (6.88
+       and 9.77 mV at worst over the 40 samples).
    * - 27
      - The coefficient copy of the library draws other mismatch samples than
        the stock one.
