@@ -11,6 +11,7 @@ from pathlib import Path
 
 from refcells import kit, mc
 from refcells.brokaw import design as design_table
+from refcells.brokaw import budget as bench
 from refcells.brokaw import hand, probe
 
 LIMITS = mc.ROOT / "signoff" / "budget.toml"
@@ -19,15 +20,7 @@ SAMPLES = 40
 CLASSES = hand.MISMATCH_CLASSES + ("all",)
 FACTOR = 1.5
 CORNER = "tt"
-DEVICES = {
-    "r1": "R1, the string unit from e2 to e1",
-    "r2_fixed": "the other string units, dummies included",
-    "ladder": "the ladder units and the trim switches",
-    "npn": "Q1, Q2 and the array's dummies",
-    "mirror": "the PMOS devices gated by c1 or c2",
-    "rest": "start-up NPNs, compensation capacitor, bias and nulling resistors",
-    "all": "every device",
-}
+DEVICES = dict(bench.MEMBERS, all="every device")
 LABELS = dict(zip(hand.MISMATCH_CLASSES, hand.MISMATCH_LABELS), all="all")
 NETLISTS = {"layout": "the extracted block", "schematic": "the schematic"}
 

@@ -280,6 +280,30 @@ def writable(folder):
         os.chmod(path, mode | stat.S_IWUSR)
 
 
+def kit_source(kit_root, error=KitCopyError):
+    """The kit's PDK_ROOT as an absolute path, and its combined folder, which must exist."""
+    kit_root = Path(os.path.abspath(kit_root if kit_root is not None else default_root()))
+    if not combined(kit_root).is_dir():
+        raise error(f"no kit at {kit_root}: {combined(kit_root)} is missing")
+    return kit_root, combined(kit_root)
+
+
+def lay_out(root, kit_root, texts):
+    """A PDK_ROOT at root: the kit's combined folder copied, with texts (by path below it) in place of
+    those files, and a link to every other entry of the kit at each level down to libs.tech."""
+    levels = [Path(), Path(tech.KIT), Path(tech.KIT) / "libs.tech"]
+    keeps = [tech.KIT, "libs.tech", "combined"]
+    for level, keep in zip(levels, keeps):
+        (root / level).mkdir(parents=True, exist_ok=True)
+        link_others(kit_root / level, root / level, keep)
+    copied = combined(root)
+    shutil.copytree(combined(kit_root), copied, symlinks=True)
+    writable(copied)
+    for relative, text in texts.items():
+        (copied / relative).unlink()
+        (copied / relative).write_text(text)
+
+
 def write(destination, kit_root=None):
     """Write destination/coefficient and destination/zero, and return a Copy for each.
 
@@ -287,28 +311,16 @@ def write(destination, kit_root=None):
     holds files of its own is refused, and one written here before (it holds
     .kitcopy) is emptied and written again.
     """
-    kit_root = Path(os.path.abspath(kit_root if kit_root is not None else default_root()))
+    kit_root, source = kit_source(kit_root)
     destination = Path(destination).resolve()
-    if not combined(kit_root).is_dir():
-        raise KitCopyError(f"no kit at {kit_root}: {combined(kit_root)} is missing")
-    models = combined(kit_root) / MODELS
-    lines, first, stop, ending, written = plan(models)
+    lines, first, stop, ending, written = plan(source / MODELS)
     clear(destination, kit_root)
     (destination / MARK).write_text(f"copies of {kit_root}\n")
 
     copies = []
     for name in COPIES:
         root = destination / name
-        libs = root / tech.KIT / "libs.tech"
-        libs.mkdir(parents=True)
-        link_others(kit_root, root, tech.KIT)
-        link_others(kit_root / tech.KIT, root / tech.KIT, "libs.tech")
-        link_others(kit_root / tech.KIT / "libs.tech", libs, "combined")
-        shutil.copytree(combined(kit_root), libs / "combined", symlinks=True)
-        writable(libs / "combined")
-        target = libs / "combined" / MODELS
-        target.unlink()
-        target.write_text("".join(lines[:first] + [written[name] + ending] + lines[stop:]))
+        lay_out(root, kit_root, {MODELS: "".join(lines[:first] + [written[name] + ending] + lines[stop:])})
         copies.append(Copy(name, root, written[name]))
     return copies
 

@@ -12,9 +12,7 @@ link to every other entry of the kit.
 """
 
 import argparse
-import os
 import re
-import shutil
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -218,28 +216,13 @@ def write(destination, kit_root=None):
     destination that holds files of its own is refused, and one written here
     before is emptied and written again.
     """
-    kit_root = Path(os.path.abspath(kit_root if kit_root is not None else kitcopy.default_root()))
+    kit_root, source = kitcopy.kit_source(kit_root, MismatchCopyError)
     destination = Path(destination).resolve()
-    source = kitcopy.combined(kit_root)
-    if not source.is_dir():
-        raise MismatchCopyError(f"no kit at {kit_root}: {source} is missing")
     texts, edits = plan(source)
     refuse_foreign(destination)
     kitcopy.clear(destination, kit_root)
     (destination / kitcopy.MARK).write_text(f"{MARK_TEXT} {kit_root}\n")
-
-    # links at each level down to libs.tech, whose combined folder is copied
-    levels = [Path(), Path(tech.KIT), Path(tech.KIT) / "libs.tech"]
-    keeps = [tech.KIT, "libs.tech", "combined"]
-    for level, keep in zip(levels, keeps):
-        (destination / level).mkdir(exist_ok=True)
-        kitcopy.link_others(kit_root / level, destination / level, keep)
-    copied = kitcopy.combined(destination)
-    shutil.copytree(source, copied, symlinks=True)
-    kitcopy.writable(copied)
-    for relative, text in texts.items():
-        (copied / relative).unlink()
-        (copied / relative).write_text(text)
+    kitcopy.lay_out(destination, kit_root, texts)
     return edits
 
 

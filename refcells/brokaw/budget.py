@@ -38,6 +38,15 @@ from refcells.brokaw.probe import BIAS_LOAD_V, MIDSCALE_INSTANCE
 
 TOP = "brokaw"
 CLASSES = ("r1", "r2_fixed", "ladder", "npn", "mirror", "rest")
+# what each class holds, by the rules of kind_of
+MEMBERS = {
+    "r1": "R1, the string unit from e2 to e1",
+    "r2_fixed": "the other string units, dummies included",
+    "ladder": "the ladder units and the trim switches",
+    "npn": "Q1, Q2 and the array's dummies",
+    "mirror": "the PMOS devices gated by c1 or c2",
+    "rest": "start-up NPNs, compensation capacitor, bias and nulling resistors",
+}
 EVERY = "all"
 CLASS_PARAMETER = "mmclass"
 NETS = ("e1", "e2", "c1", "c2", "vref")

@@ -17,6 +17,7 @@ from scipy.optimize import brentq
 
 from refcells import kit, tech
 from refcells.brokaw import design as design_table
+from refcells.brokaw.budget import CLASSES as MISMATCH_CLASSES
 from refcells.brokaw.probe import BIAS_LOAD_V
 from refcells.brokaw.probe import MIRROR as MIRROR_DEVICES
 
@@ -28,7 +29,6 @@ BITS = 5
 MIDSCALE = 16
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
-MISMATCH_CLASSES = ("r1", "r2_fixed", "ladder", "npn", "mirror", "rest")
 MISMATCH_LABELS = ("R1", "R2's fixed part", "ladder", "NPN", "mirror", "rest")
 # what each class's hand term counts
 MISMATCH_BASIS = {
