@@ -246,7 +246,8 @@ def inside(path, folder):
     return path == folder or folder in path.parents
 
 
-def clear(destination, kit_root):
+def clear(destination, kit_root, mark_text="copies of", writer="kitcopy"):
+    # the mark's first words tell one writer's folders from another's, so neither empties the other's
     if inside(destination, REPOSITORY):
         raise KitCopyError(f"{destination} is inside the repository {REPOSITORY}")
     if inside(destination, kit_root.resolve()) or inside(kit_root.resolve(), destination):
@@ -257,8 +258,9 @@ def clear(destination, kit_root):
         destination.mkdir(parents=True)
         return
     entries = list(destination.iterdir())
-    if entries and not (destination / MARK).is_file():
-        raise KitCopyError(f"{destination} holds files that kitcopy did not write")
+    mark = destination / MARK
+    if entries and not (mark.is_file() and mark.read_text().startswith(mark_text)):
+        raise KitCopyError(f"{destination} holds files that {writer} did not write")
     for entry in entries:
         if entry.is_dir() and not entry.is_symlink():
             shutil.rmtree(entry)

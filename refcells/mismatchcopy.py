@@ -220,7 +220,7 @@ def write(destination, kit_root=None):
     destination = Path(destination).resolve()
     texts, edits = plan(source)
     refuse_foreign(destination)
-    kitcopy.clear(destination, kit_root)
+    kitcopy.clear(destination, kit_root, MARK_TEXT, "mismatchcopy")
     (destination / kitcopy.MARK).write_text(f"{MARK_TEXT} {kit_root}\n")
     kitcopy.lay_out(destination, kit_root, texts)
     return edits

@@ -207,3 +207,11 @@ def test_kind_tells_the_copies_apart(copies):
     for root in (copies["zero"].root, kitcopy.default_root()):
         with pytest.raises(kitcopy.KitCopyError, match="not the copy with the stated coefficient"):
             kitcopy.coefficient_library(root)
+
+
+def test_a_mismatch_copy_is_not_emptied(tmp_path):
+    from refcells import mismatchcopy
+    mismatchcopy.write(tmp_path / "mm")
+    with pytest.raises(kitcopy.KitCopyError, match="kitcopy did not write"):
+        kitcopy.write(tmp_path / "mm")
+    assert (tmp_path / "mm" / tech.KIT).is_dir()
