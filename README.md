@@ -533,18 +533,18 @@ The machine must provide the following, on PATH or under `PDK_ROOT`.
 
 ## CI time
 
-The times below come from `.ci/run` on a clean clone of commit c21fb2c with an empty HOME, held to 2 cores by `taskset -c 0,1`, on 2026-12-26, with PATH holding only the folder of `signoff` and the system's own `getconf PATH`, and PDK_ROOT set to `/opt/pdk`. Another `.ci/run` of the same commit, with the usual PATH and an empty HOME, ran on two other cores of the machine at the same time and took 10 s longer. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. The clone lay beside the shared lock folder, so the lock check ran and passed. Both runs ended with SIGNOFF OPEN and exit 0, and the first run's values.csv equals, line for line, that of the sign-off run on commit 47b02f6 from which the README's figures are taken.
+The times below come from `.ci/run` on a clean clone of commit 26fc6cd in a temporary folder, run as `env -i HOME=$(mktemp -d) PATH="$(dirname $(command -v signoff)):$(getconf PATH)" PDK_ROOT=/opt/pdk ... bash .ci/run` and held to 2 cores by `taskset -c 0,1`, on 2026-12-26. Another `.ci/run` of the same commit, with the usual PATH and an empty HOME, ran on two other cores of the machine at the same time and took 1 s less. The sign-off times are the ones that `signoff run` printed for each check; drc, lvs and pex run side by side. Both clones lay outside the project's folder, so the lock check had no lock to compare and was not applicable; the run of commit c21fb2c beside the shared lock folder passed it, with the same figures. Both runs ended with SIGNOFF OPEN and exit 0, and the first run's values.csv equals, line for line, that of the sign-off run on commit 47b02f6 from which the README's figures are taken.
 
 | step | time |
 |---|---|
-| installs (venv and the pinned packages) | 16 s |
-| build (Tcl, netlists and symbols, Magic to GDS for the 16 cells and the block, then xschem for the block and seven benches) | 7 s |
-| pytest (1192 tests and one listed miss) | 248 s |
-| sign-off drc, lvs and pex, nine cells and the block | 25, 20 and 20 s |
-| sign-off spec on the extracted block: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples); the project's own stretch rows and the two rows of the stated target add no run | 1066 s |
-| sign-off faults: the six entries (copy, patch, `make views` with the block's layout, then the structure check, or extraction of the patched block and 10 tempsweep, 15 startup, 20 trimsweep or 5 trim runs) | 578 s |
-| sign-off lock and rebuilt | 0 s |
-| whole `.ci/run` | 31 min 57 s |
+| installs (venv and the pinned packages) | 18 s |
+| build (Tcl, netlists and symbols, Magic to GDS for the 16 cells and the block, then xschem for the block and seven benches) | 8 s |
+| pytest (1193 tests and one listed miss) | 271 s |
+| sign-off drc, lvs and pex, nine cells and the block | 25, 25 and 25 s |
+| sign-off spec on the extracted block: 55 tempsweep, 35 psrr, 10 loop, 15 startup, 5 linestep, 5 loadstep, 65 trimsweep and 45 trim runs (40 of each of tempsweep, trimsweep and trim the mismatch samples); the project's own stretch rows and the two rows of the stated target add no run | 1128 s |
+| sign-off faults: the six entries (copy, patch, `make views` with the block's layout, then the structure check, or extraction of the patched block and 10 tempsweep, 15 startup, 20 trimsweep or 5 trim runs) | 598 s |
+| sign-off rebuilt | 1 s |
+| whole `.ci/run` | 33 min 44 s |
 
 This machine is faster than the one that ran commit 518daac in 45 min 42 s with the same runs (1442 s of spec, 928 s of faults and 340 s of pytest there), so the two totals do not compare the designs. The trim runs dominate the spec check. Until the layout's issue the trim deck solved each code's 27 C point and each of its two temperature sweeps after a reset, on a 5 C grid, and took 60 s a run on the extracted block; on the schematic that deck had taken 42.7 s, and `.ci/run` on a clean clone of commit 918cfab 42 min 13 s beside `make mc`. On the extracted block a temperature point costs about 15 ms and a reset, which reloads the kit's models, about 0.45 s (from the two decks' times and counts), so the deck now shares one loaded circuit between codes and takes 17 temperatures (Trim routine and trim bench).
 
