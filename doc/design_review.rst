@@ -473,6 +473,13 @@ covering run exists and passes.
        (10%). It also holds the hand's exponent of the branch current, 1.082
        without and 1.839 with the coefficient, to that of ibias_a in the
        study, 1.060 and 1.805, within 0.05.
+   * - 31
+     - The README set no largest vref capacitance.
+     - medium
+     - 1 nF fails start-up; zout reaches 634 ohm at 125 C.
+     - The pin table gives 10 pF and zout's conditions.
+     - ``signoff sim`` runs on commit 0d9f316.
+     - Covered in the README.
 
 Follower base current (finding 1)
 ---------------------------------

@@ -159,9 +159,11 @@ The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 t
 |---|---|---|---|
 | vdd | supply | 2.7 to 3.6 V | the supply of the core, the output stage, the start-up branch and the two bias outputs |
 | vss | ground | 0 V | ground, the bottom of the resistor string and the trim ladder, the substrate taps of every ring and the NPN dummies |
-| vref | output | about 1.22 V after trim; benches load it with 2 pF, the loop bench with 0 and 10 pF; no DC load was simulated | the reference: 1.2173 V after trim at tt and 27 C (1.2183 V target), and 1.1962 to 1.2060 V untrimmed at mid-scale over -40 to 125 C at every corner and supply; output impedance 379 to 411 ohm at 1 kHz, so drive only a high-impedance input such as a buffer's or a comparator's |
+| vref | output | about 1.22 V after trim; at most 10 pF, the most that the benches cover (2 pF, the loop bench 0 and 10 pF): more slows start-up and erodes the phase margin, and with 1 nF the start-up row fails (below the table); no DC load was simulated | the reference: 1.2173 V after trim at tt and 27 C (1.2183 V target), and 1.1962 to 1.2060 V untrimmed at mid-scale over -40 to 125 C at every corner and supply; output impedance at 1 kHz 379 to 411 ohm at the five corners, each at its own supply and temperature, and 258 to 634 ohm over -40 to 125 C and 2.7 to 3.6 V, highest at 125 C with slow NMOS and high resistors (below the table), so drive only a high-impedance input such as a buffer's or a comparator's |
 | trim[4:0] | input | 0 V or vdd | the trim code, trim[4] the most significant bit; each pin is the gate of an nfet_g5v0d10v5 switch and draws no DC current. A high bit closes its switch, shorts its segment of R2, and lowers vref. Mid-scale, code 16 (trim[4] high, the rest low), is the untrimmed part. Only levels at the rails were simulated; a level between them leaves the switch partly on |
 | ibias_a, ibias_b | output, current sourced from vdd | into a node held between 0.5 and 2.0 V; the tempsweep bench holds both at 1.0 V | two copies of the core's branch current, from single pfet_g5v0d10v5 devices with no cascode: the current changes by 3.8 to 7.5% from 0.5 to 2.0 V (stretch row bias_load_step, missed) |
+
+Figures beyond the benches' conditions come from `signoff sim` runs on the extracted block of commit 0d9f316, which are not sign-offs. The start-up bench with `--at tramp=1u,30u,1m --at cload=10p,100p,1n` read settle_us at the five corners of at most 18.6 us with 10 pF, 46.2 us with 100 pF, and 108.7 us to over 200 us with 1 nF (at sf_cold vref had not settled when the run ended), against the specification's 100 us; these are the 1 us and 30 us ramps, and every 1 ms ramp read 0. The loop bench with `--at cload=10p,100p,1n --at vdd=2.7,3.6` read a phase margin of 18.6 to 28.6 degrees with 100 pF and 11.6 to 14.3 degrees with 1 nF. The psrr bench with `--at vdd=2.7,3.3,3.6 --at temp=-40,27,125` read the output impedance at 1 kHz at 258 to 412 ohm at -40 C and 376 to 634 ohm at 125 C, the highest with the ss_cold and sf_cold corners' process and resistors.
 
 The trim step between adjacent codes is 2.19 to 2.20 mV at tt, 27 C and 3.3 V, over a range of 67.98 mV for the 32 codes (Trim-code sweep). A part is trimmed by one reading of vref at 27 C at mid-scale, which `python -m refcells.trim READING SUPPLY` turns into a code (Trim routine and trim bench); after that trim the box TC over -40 to 125 C reads 14.26 to 15.88 ppm/C at the five corners and at most 26.07 ppm/C over the extracted block's 40 mismatch samples, against 50 ppm/C. Untrimmed, at mid-scale, the box TC reads 37.9 to 40.1 ppm/C at the five corners and three supplies, because mid-scale now lies 14 mV below the target, in the middle of a range that also holds the stated coefficient's target (Trim range); the untrimmed part is not a product state, since every part is trimmed. These are ngspice's figures, with no temperature coefficient on the resistors. With the coefficient that the kit's model file states, the same trim reads 70.2 to 76.0 ppm/C at the corners and 46.0 to 94.6 ppm/C over 40 samples (Resistor temperature coefficient), and a tester would move the target by the design table's silicon offset once first silicon shows it.
 
@@ -409,7 +411,7 @@ A fault draw at review took 8 faults with a new seed from the block's schematic 
 | miss | where | state |
 |---|---|---|
 | a 2 Mohm leak from vdd to vref does not read as worse rejection (48.70 against 48.81 dB at tt) | `tests/test_benches.py`, strict xfail | the leak is 25 dB under the block's own coupling; the case stays in |
-| output impedance 385 to 423 ohm at 1 kHz against 10 ohm | stretch row output_impedance | missed on the extracted block (384 to 421 ohm on the schematic) |
+| output impedance at 1 kHz over 10 ohm | stretch row output_impedance | missed on the extracted block; its figures are in the pin table of Placing the block |
 | the bias outputs change by 3.8 to 7.5% for a load step from 0.5 to 2.0 V against 1% | stretch row bias_load_step | missed on the extracted block and the schematic alike; the mirror's outputs have no cascode |
 | three sigma of ladder mismatch takes the major carry at tt and 125 C to 3.93 mV against the 3.5 mV budget (inside the 4 mV limit) | `doc/hand_analysis.md`, Trim | hand analysis; one sigma reaches 3.23 mV. The 40 samples of trim_step_mc read up to 3.655 mV (see Figures) |
 | the start-up transistor's residual current sits at ngspice's gmin floor (about 1 pA), so it is not compared with a hand value | `doc/hand_analysis.md`, Start-up branch | only its bound (under 1 nA) and the vref shift are tested |
