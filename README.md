@@ -163,7 +163,7 @@ The supply range is 2.7 to 3.6 V (3.3 V nominal) and the temperature range -40 t
 | trim[4:0] | input | 0 V or vdd | the trim code, trim[4] the most significant bit; each pin is the gate of an nfet_g5v0d10v5 switch and draws no DC current. A high bit closes its switch, shorts its segment of R2, and lowers vref. Mid-scale, code 16 (trim[4] high, the rest low), is the untrimmed part. Only levels at the rails were simulated; a level between them leaves the switch partly on |
 | ibias_a, ibias_b | output, current sourced from vdd | into a node held between 0.5 and 2.0 V; the tempsweep bench holds both at 1.0 V | two copies of the core's branch current, from single pfet_g5v0d10v5 devices with no cascode: the current changes by 3.8 to 7.5% from 0.5 to 2.0 V (stretch row bias_load_step, missed) |
 
-Figures beyond the benches' conditions come from `signoff sim` runs on the extracted block of commit 0d9f316, which are not sign-offs. The start-up bench with `--at tramp=1u,30u,1m --at cload=10p,100p,1n` read settle_us at the five corners of at most 18.6 us with 10 pF, 46.2 us with 100 pF, and 108.7 us to over 200 us with 1 nF (at sf_cold vref had not settled when the run ended), against the specification's 100 us; these are the 1 us and 30 us ramps, and every 1 ms ramp read 0. The loop bench with `--at cload=10p,100p,1n --at vdd=2.7,3.6` read a phase margin of 18.6 to 28.6 degrees with 100 pF and 11.6 to 14.3 degrees with 1 nF. The psrr bench with `--at vdd=2.7,3.3,3.6 --at temp=-40,27,125` read the output impedance at 1 kHz at 258 to 412 ohm at -40 C and 376 to 634 ohm at 125 C, the highest with the ss_cold and sf_cold corners' process and resistors.
+Figures beyond the benches' conditions come from `signoff sim` runs on the extracted block of commit 0d9f316, which are not sign-offs. The start-up bench with `--at tramp=1u,30u,1m --at cload=10p,100p,1n` read settle_us at the five corners of at most 18.6 us with 10 pF, 46.2 us with 100 pF, and 108.7 us to over 200 us with 1 nF (at sf_cold vref had not settled when the run ended), against the specification's 100 us; these are the 1 us and 30 us ramps, and every 1 ms ramp read 0. The loop bench with `--at cload=10p,100p,1n --at vdd=2.7,3.6` read a phase margin of 18.6 to 28.6 degrees with 100 pF and 11.6 to 14.3 degrees with 1 nF. The psrr bench with `--at vdd=2.7,3.3,3.6 --at temp=-40,27,125` gave the output impedance over temperature and supply in the table.
 
 The trim step between adjacent codes is 2.19 to 2.20 mV at tt, 27 C and 3.3 V, over a range of 67.98 mV for the 32 codes (Trim-code sweep). A part is trimmed by one reading of vref at 27 C at mid-scale, which `python -m refcells.trim READING SUPPLY` turns into a code (Trim routine and trim bench); after that trim the box TC over -40 to 125 C reads 14.26 to 15.88 ppm/C at the five corners and at most 26.07 ppm/C over the extracted block's 40 mismatch samples, against 50 ppm/C. Untrimmed, at mid-scale, the box TC reads 37.9 to 40.1 ppm/C at the five corners and three supplies, because mid-scale now lies 14 mV below the target, in the middle of a range that also holds the stated coefficient's target (Trim range); the untrimmed part is not a product state, since every part is trimmed. These are ngspice's figures, with no temperature coefficient on the resistors. With the coefficient that the kit's model file states, the same trim reads 70.2 to 76.0 ppm/C at the corners and 46.0 to 94.6 ppm/C over 40 samples (Resistor temperature coefficient), and a tester would move the target by the design table's silicon offset once first silicon shows it.
 
